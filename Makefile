@@ -53,6 +53,12 @@ sim: all
 	signoff sim signoff/thedra.toml calibrate --corner tt
 	signoff sim signoff/thedra.toml fullscale --corner tt
 
+# nodesets of the static benches, from supply ramps at the three corners; run after a circuit change
+.PHONY: nodesets
+nodesets: all
+	signoff sim signoff/thedra.toml nodesets
+	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets/spec/nodesets benches/nodesets.spice
+
 # controller reset test in Icarus
 .PHONY: ctrl_reset
 ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv

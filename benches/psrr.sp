@@ -1,11 +1,9 @@
 THEDRA supply rejection at 100 kHz, codes 512, 0 and 1023
 
 .include static.spice
+.include nodesets.spice
 
 vdd vdd 0 dc {vdd} ac 1
-xcore vdd 0 vddl ibias vref out b0 b1 b2 b3 b4 b5 b6 b7 b8 hs msb t0 t1 t2 t3 t4 t5 fs ci cmpclk comp
-+ thedra_core
-.nodeset v(comp)=0
 
 .control
 * code 512

@@ -1,6 +1,6 @@
 * THEDRA core with its logic held still
 
-.include ../spice/thedra_core.spice
+.include ../spice/thedra_analog.spice
 
 * bias sink, reference and load as on the macro bench
 ibias ibias 0 1u
@@ -40,3 +40,22 @@ rfs fs high_source 100
 rci ci ci_source 100
 rclk cmpclk low_source 100
 ccomp comp 0 5f
+
+* analog core with every loop led out through a probe pair
+xanalog vdd 0 vddl ibias vref out b0 b1 b2 b3 b4 b5 b6 b7 b8 hs msb t0 t1 t2 t3 t4 t5 fs ci cmpclk comp
++ amp_d amp_l outg_d outg_l dmpg_d dmpg_l segg_d segg_l mirg_d mirg_l vgp_d vgp_l thedra_analog
+
+* Close each loop through a double-injection probe: a series source from the driver to the load
+* and a current into the load side. Both rest at zero; the stability benches set their AC levels.
+vz_amp amp_l amp_d dc 0 ac 0
+iz_amp 0 amp_l dc 0 ac 0
+vz_outg outg_l outg_d dc 0 ac 0
+iz_outg 0 outg_l dc 0 ac 0
+vz_dmpg dmpg_l dmpg_d dc 0 ac 0
+iz_dmpg 0 dmpg_l dc 0 ac 0
+vz_segg segg_l segg_d dc 0 ac 0
+iz_segg 0 segg_l dc 0 ac 0
+vz_mirg mirg_l mirg_d dc 0 ac 0
+iz_mirg 0 mirg_l dc 0 ac 0
+vz_vgp vgp_l vgp_d dc 0 ac 0
+iz_vgp 0 vgp_l dc 0 ac 0

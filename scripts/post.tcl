@@ -20,8 +20,9 @@ proc loop_figures {loop index figure} {
     set voltage [measure::read_wrdata loop_${loop}_${index}_v.txt {ret_re ret_im fwd_re fwd_im}]
     set current [measure::read_wrdata loop_${loop}_${index}_i.txt {probe_re probe_im}]
     lassign [figures::loop_margin $voltage $current] ugf margin
-    set state [dict get {1 zero 2 full 3 cal} $index]
+    set state [dict get {1 zero 2 full 3 cal 4 mid} $index]
     measure::figure $figure $margin
+    measure::figure pm_${loop}_${state}_deg $margin
     measure::figure ugf_${loop}_${state}_khz [expr {$ugf / 1e3}]
 }
 
@@ -48,10 +49,10 @@ switch -- $bench {
         }
     }
     stability {
-        # loop, state (1: code 0, 2: code 1023, 3: code 512 with C_int on SUM), figure;
-        # rows hold the margin at codes 0 and 1023, and the calibration state apart
+        # loop, state (1: code 0, 2: code 1023, 3: code 512 with C_int on SUM, 4: code 512),
+        # figure; rows hold the margin at codes 0, 512 and 1023, and the calibration state apart
         foreach {loop index figure} {
-            amp 1 pm_amp_deg  amp 2 pm_amp_deg  amp 3 pm_amp_deg_cal
+            amp 1 pm_amp_deg  amp 2 pm_amp_deg  amp 4 pm_amp_deg  amp 3 pm_amp_deg_cal
             outg 1 pm_out_deg  outg 2 pm_out_deg
             dmpg 1 pm_dump_deg  segg 1 pm_segment_deg  mirg 1 pm_mirror_deg
         } {
