@@ -6,7 +6,7 @@ namespace eval figures {}
 
 # Calibration bench timing, as driven by benches/calibrate.sp
 namespace eval figures {
-    variable calibrate_times {code0 71.99e-6 code1023 77.99e-6 code511 83.99e-6 code512 89.99e-6 idd_from 89e-6 idd_to 90e-6 clock 1e-6}
+    variable calibrate_times {codes_from 72e-6 code0 71.99e-6 code1023 77.99e-6 code511 83.99e-6 code512 89.99e-6 idd_from 89e-6 idd_to 90e-6 clock 1e-6}
     variable fullscale_times {code128 24.99e-6 code384 30.99e-6 code640 36.99e-6 code896 42.99e-6 code0 48.99e-6
         rise 49.001e-6 code1023 56.99e-6 fall 57.001e-6 code0_after 64.99e-6}
     variable startup_times {first_ramp_end 5e-6 first_final 34.99e-6 second_ramp_end 45e-6 second_final 74.99e-6 lsb 2e-3 vgp_band 1e-3}
@@ -19,9 +19,16 @@ proc figures::calibrate {data vddl} {
     set threshold [expr {$vddl / 2.0}]
     set clock [dict get $calibrate_times clock]
 
-    # find reset release and ready
+    # find reset release and ready; every code is read after READY, which must stay high
     set release [measure::first_crossing $times [dict get $data rst_n] $threshold rise]
     set ready [measure::first_crossing $times [dict get $data ready] $threshold rise $release]
+    set codes_from [dict get $calibrate_times codes_from]
+    if {$ready >= $codes_from} {
+        error "figures: READY rose at [format %.3f [expr {$ready * 1e6}]] us, after the codes began at [format %.3f [expr {$codes_from * 1e6}]] us"
+    }
+    if {[llength [measure::crossings $times [dict get $data ready] $threshold fall]] > 0} {
+        error "figures: READY fell after it rose"
+    }
     set result [dict create ready_cycles [expr {($ready - $release) / $clock}]]
 
     # read the trim code
@@ -57,11 +64,18 @@ proc figures::calibrate {data vddl} {
     return $result
 }
 
-# Figures of the full-scale bench: data holds scale and out
-proc figures::fullscale {data} {
+# Figures of the full-scale bench: data holds scale, out and clk; settling is timed from the
+# rising CLK edge that loads each code
+proc figures::fullscale {data vddl} {
     variable fullscale_times
     set times [dict get $data scale]
     set out [dict get $data out]
+    set threshold [expr {$vddl / 2.0}]
+    set rise [measure::first_crossing $times [dict get $data clk] $threshold rise [dict get $fullscale_times rise]]
+    set fall [measure::first_crossing $times [dict get $data clk] $threshold rise [dict get $fullscale_times fall]]
+    if {$rise >= [dict get $fullscale_times code1023] || $fall >= [dict get $fullscale_times code0_after]} {
+        error "figures: no clock edge loads the full-scale codes"
+    }
     foreach name {code128 code384 code640 code896 code0 code1023 code0_after} {
         set level($name) [measure::value_at $times $out [dict get $fullscale_times $name]]
     }
@@ -69,8 +83,8 @@ proc figures::fullscale {data} {
     if {$span <= 0} { error "figures: code 1023 is not above code 0" }
     set lsb [expr {$span / 1023.0}]
     set result [dict create span_v $span]
-    dict set result settle_us [expr {1e6 * [measure::settle_time $times $out [dict get $fullscale_times rise] [dict get $fullscale_times code1023] $lsb]}]
-    dict set result settle_fall_us [expr {1e6 * [measure::settle_time $times $out [dict get $fullscale_times fall] [dict get $fullscale_times code0_after] $lsb]}]
+    dict set result settle_us [expr {1e6 * [measure::settle_time $times $out $rise [dict get $fullscale_times code1023] $lsb]}]
+    dict set result settle_fall_us [expr {1e6 * [measure::settle_time $times $out $fall [dict get $fullscale_times code0_after] $lsb]}]
 
     # end codes against the line through two codes of their half
     set low_step [expr {($level(code384) - $level(code128)) / 256.0}]
