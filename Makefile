@@ -48,9 +48,11 @@ check: rtl
 test: all check
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# whole macro at typical: calibration, then a full-scale step
+# whole macro at typical, nominal devices: calibration, then a full-scale step
 sim: all
-	signoff sim signoff/thedra.toml calibrate --corner tt
+	@echo "make sim: calibration at tt, then codes 0, 1023, 511 and 512 (about a minute)"
+	signoff sim signoff/thedra.toml calibrate --corner tt --samples 0
+	@echo "make sim: full-scale steps at tt, 27, -40 and 125 C (about a minute)"
 	signoff sim signoff/thedra.toml fullscale --corner tt
 
 # nodesets of the static benches, from supply ramps at the three corners; run after a circuit change

@@ -27,9 +27,9 @@ rcode8 code8 b8_source 100
 rcode9 code9 b9_source 100
 
 .tran 5n 65u 0 20n
-.save v(out) v(clk)
+.save v(out)
 .control
 run
-wrdata fullscale.txt v(out) v(clk)
+wrdata fullscale.txt v(out)
 .endc
 .end

@@ -112,13 +112,19 @@ module thedra_ctrl (
         end
     end
 
-    // Leave the code path without reset, because its reset value is the live code. It follows
-    // CODE one clock after RST_N falls, and ci_next forces code 512 in step with ci.
+    // register the code
+    logic [9:0] code_q;
+
     always_ff @(posedge clk) begin
         if (ci_next)
-            {msb, bits} <= 10'b10_0000_0000;
+            code_q <= 10'b10_0000_0000;
         else
-            {msb, bits} <= code;
+            code_q <= code;
     end
+
+    // In reset CODE passes straight to the switches, so they are defined before the first clock
+    // and the untrimmed macro follows CODE without one. The register keeps loading meanwhile, so
+    // it holds CODE when RST_N rises, and ci_next forces code 512 in step with ci.
+    assign {msb, bits} = rst_n ? code_q : code;
 
 endmodule

@@ -64,18 +64,14 @@ proc figures::calibrate {data vddl} {
     return $result
 }
 
-# Figures of the full-scale bench: data holds scale, out and clk; settling is timed from the
-# rising CLK edge that loads each code
-proc figures::fullscale {data vddl} {
+# Figures of the full-scale bench: data holds scale and out. The macro runs untrimmed, where CODE
+# passes to the switches without the register, so settling is timed from the CODE edge.
+proc figures::fullscale {data} {
     variable fullscale_times
     set times [dict get $data scale]
     set out [dict get $data out]
-    set threshold [expr {$vddl / 2.0}]
-    set rise [measure::first_crossing $times [dict get $data clk] $threshold rise [dict get $fullscale_times rise]]
-    set fall [measure::first_crossing $times [dict get $data clk] $threshold rise [dict get $fullscale_times fall]]
-    if {$rise >= [dict get $fullscale_times code1023] || $fall >= [dict get $fullscale_times code0_after]} {
-        error "figures: no clock edge loads the full-scale codes"
-    }
+    set rise [dict get $fullscale_times rise]
+    set fall [dict get $fullscale_times fall]
     foreach name {code128 code384 code640 code896 code0 code1023 code0_after} {
         set level($name) [measure::value_at $times $out [dict get $fullscale_times $name]]
     }

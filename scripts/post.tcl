@@ -37,7 +37,7 @@ switch -- $bench {
         print_all [figures::calibrate [measure::read_wrdata calibrate.txt $names] [environment SIGNOFF_VDDL]]
     }
     fullscale {
-        print_all [figures::fullscale [measure::read_wrdata fullscale.txt {out clk}] [environment SIGNOFF_VDDL]]
+        print_all [figures::fullscale [measure::read_wrdata fullscale.txt {out}]]
     }
     startup {
         print_all [figures::startup [measure::read_wrdata startup.txt {out vdd_vgp}]]

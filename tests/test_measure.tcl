@@ -143,9 +143,8 @@ puts "figures"
 check_error "a figure that is not a number fails" {measure::figure x nan} "*not a finite number*"
 
 puts "full-scale figures"
-# A 1 MHz clock rises at 0.5 us and every microsecond after; each code reaches the output at
-# the clock edge after its CODE edge and settles exponentially with 0.3 us. One end code clips
-# 3 LSB towards the middle.
+# Each code reaches the output at its CODE edge and settles exponentially with 0.3 us. One end
+# code clips 3 LSB towards the middle.
 proc fullscale_level {code clipped} {
     set lsb 2e-3
     set level [expr {1.65 + ($code - 512) * $lsb}]
@@ -155,13 +154,10 @@ proc fullscale_level {code clipped} {
 proc fullscale_case {clipped} {
     set times {}
     set out {}
-    set clock {}
-    set segments [list 0 128 25.5e-6 384 31.5e-6 640 37.5e-6 896 43.5e-6 0 49.5e-6 1023 57.5e-6 0 1e9 0]
+    set segments [list 0 128 25e-6 384 31e-6 640 37e-6 896 43e-6 0 49.001e-6 1023 57.001e-6 0 1e9 0]
     for {set index 0} {$index <= 6500} {incr index} {
         set t [expr {$index * 0.01e-6}]
         lappend times $t
-        set phase [expr {fmod($t - 0.5e-6 + 1e-6, 1e-6)}]
-        lappend clock [expr {$phase < 0.5e-6 ? 1.2 : 0.0}]
         set from [fullscale_level 128 $clipped]
         set to $from
         set begin 0
@@ -175,22 +171,21 @@ proc fullscale_case {clipped} {
         }
         lappend out [expr {$to + ($from - $to) * exp(-($t - $begin) / 0.3e-6)}]
     }
-    return [dict create scale $times out $out clk $clock]
+    return [dict create scale $times out $out]
 }
 set low_clip [fullscale_case 0]
-set result [figures::fullscale $low_clip 1.2]
+set result [figures::fullscale $low_clip]
 check_near "span of 1023 LSB less the 3 LSB clip" [dict get $result span_v] [expr {1020 * 2e-3}] 1e-5
 check_near "end error of the clipped code 0" [dict get $result end_error_lsb] 3.0 0.01
 check "the clip shows at the low end, positive" {[dict get $result end_error_low_lsb] > 2.9}
 set lsb [expr {1020 * 2e-3 / 1023}]
 set rise_expected [expr {0.3 * log((1023 - 3) * 2e-3 / $lsb)}]
-check_near "rise settles in 0.3 us times ln(step / LSB) from the clock edge" [dict get $result settle_us] $rise_expected 0.02
+check_near "rise settles in 0.3 us times ln(step / LSB)" [dict get $result settle_us] $rise_expected 0.02
 check_near "fall settles likewise" [dict get $result settle_fall_us] $rise_expected 0.02
-set result [figures::fullscale [fullscale_case 1023] 1.2]
+set result [figures::fullscale [fullscale_case 1023]]
 check_near "end error of the clipped code 1023" [dict get $result end_error_lsb] 3.0 0.01
 check "the clip shows at the high end, negative" {[dict get $result end_error_high_lsb] < -2.9 && abs([dict get $result end_error_low_lsb]) < 0.01}
-check_error "a falling transfer fails" {figures::fullscale [dict replace $low_clip out [lmap v [dict get $low_clip out] {expr {3.3 - $v}}]] 1.2} "*not above*"
-check_error "a stopped clock fails" {figures::fullscale [dict replace $low_clip clk [lrepeat [llength [dict get $low_clip scale]] 0.0]] 1.2} "*no rise crossing*"
+check_error "a falling transfer fails" {figures::fullscale [dict replace $low_clip out [lmap v [dict get $low_clip out] {expr {3.3 - $v}}]]} "*not above*"
 
 puts "calibration figures"
 # reset released at 5 us, ready at 67 us, trim 37, carry +0.3 LSB, drains at the integrations

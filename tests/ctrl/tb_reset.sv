@@ -4,7 +4,7 @@
 module tb_reset;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic [9:0] code = 10'd0;
     logic       comp = 1'b0;
     logic [8:0] bits;
@@ -33,9 +33,13 @@ module tb_reset;
     endtask
 
     initial begin
-        // power up in reset with an unknown comparator
+        // Power up in reset with an unknown comparator, and look before the first clock edge.
+        // RST_N starts unknown and falls at once, as the pin does while the supply ramps.
         comp = 1'bx;
         code = 10'd700;
+        rst_n = 1'b0;
+        #1 sample("before the first clock");
+        #200 sample("in reset, no clock yet");
         @(posedge clk);
         #1 sample("one clock into reset");
         repeat (3) @(posedge clk);
