@@ -95,6 +95,35 @@ Sense switch charge
    The first 4/4 um sense switch injected 6.4 fC on closing and -3.8 fC on opening, dominated by
    the NMOS channel at VREF. A 3/5 um pair brings it to 2.1 fC or less at tt, ss_cold and ff_hot.
 
+Sense switch inside the transimpedance
+   With the amplifier's INN on SUM, the sense switch (MSN/MSP) sat in series with Rf, and its
+   resistance, which changes with the output current, entered the transfer. The ``outpath``
+   bench on that wiring (Rf 73.3 um, run from the bench's deck with the old cell in a scratch
+   copy) gave 0.57, 1.45 and 0.42 LSB of end-point INL at tt, ss_cold and ff_hot. The feedback
+   cell now senses Kelvin: MKN/MKP take INN from RX while FS is high and carry no DC current,
+   and the small pair MTN/MTP (1/1.6 um) moves INN to SUM while the feedback is open. Rf grew to
+   77.6 um, 20.0 kOhm at tt. ``signoff sim signoff/thedra.toml outpath --corner tt`` (also
+   ss_cold and ff_hot) now gives 0.017, 0.011 and 0.090 LSB and a transimpedance of 20.005,
+   21.79 and 18.37 kOhm. SUM now sits the sense switch's drop away from VREF, 56 to
+   68 mV at full current over the three corners, and the cascoded lines on SUM take it.
+
+Output-path bench needed gmin stepping
+   The first deck ran the bias cell alone. Its gate-line loop was open, RC and DREF rested at
+   the rails, and every operating point went through dynamic gmin stepping, as it still did
+   once the loop was closed. The bench now holds the array's 10-unit reference on VGP and DREF,
+   as in the macro, and sets nodesets fitted against the supply over the solutions of the three
+   corners, so the sweep's operating point converges directly at tt, ss_cold and ff_hot.
+
+Switch charge with the Kelvin switches
+   The ``switch_charge`` bench holds SUM and OUTA at VREF, connects C_int, and drives FS through
+   its level shifter. It first loaded INN with the whole amplifier, which then ran open loop with
+   its output at a rail, and its operating point needed gmin stepping at every corner. A copy of
+   the input device MI1 at its closed-loop levels now stands for that load. ``signoff sim
+   signoff/thedra.toml switch_charge --corner tt`` (also ss_cold and ff_hot) gives the charge on
+   SUM at FS falling and rising as 0.04 and 0.85 fC at tt, -0.65 and 1.96 fC at ss_cold, and
+   1.01 and 0.26 fC at ff_hot. The same bench on the previous cell (a scratch copy with INN joined to SUM) gave 1.29 and 1.33, 0.20 and
+   1.82, and 2.32 and 0.22 fC, so the 3/5 um sense switch stays as sized and MTN/MTP add little.
+
 Controller
 ----------
 

@@ -119,3 +119,33 @@ proc figures::loop_margin {voltage current} {
     }
     return [measure::phase_margin $frequencies $real $imaginary]
 }
+
+# Figures of the output path: data holds scale (current into SUM), out and vref. The LSB is the
+# end-point line's slope times one unit current.
+proc figures::outpath {data {unit 100e-9}} {
+    set currents [dict get $data scale]
+    set out [dict get $data out]
+    set first [lindex $currents 0]
+    set last [lindex $currents end]
+    if {$last <= $first} { error "figures: the current sweep does not rise" }
+
+    # end-point line; OUT must fall as current flows into SUM
+    set slope [expr {([lindex $out end] - [lindex $out 0]) / ($last - $first)}]
+    if {$slope >= 0} { error "figures: the output does not fall with current into SUM" }
+    set lsb [expr {-$slope * $unit}]
+
+    # deviation from the line
+    set deviations [lmap current $currents value $out {
+        expr {($value - ([lindex $out 0] + $slope * ($current - $first))) / $lsb}
+    }]
+    set worst [measure::worst $deviations]
+    set result [dict create inl_lsb [expr {abs($worst)}] inl_signed_lsb $worst]
+    dict set result transimpedance_kohm [expr {-$slope / 1e3}]
+    dict set result lsb_mv [expr {$lsb * 1e3}]
+
+    # output at zero current against the reference
+    set at_zero [measure::value_at $currents $out 0.0]
+    set reference [measure::value_at $currents [dict get $data vref] 0.0]
+    dict set result out_zero_mv [expr {1e3 * ($at_zero - $reference)}]
+    return $result
+}

@@ -58,6 +58,9 @@ switch -- $bench {
             loop_figures $loop $index $figure
         }
     }
+    outpath {
+        print_all [figures::outpath [measure::read_wrdata outpath.txt {out vref}]]
+    }
     gateline {
         loop_figures vgp 1 pm_bias_deg
     }

@@ -53,8 +53,8 @@ xmirror VDD VSS vbn d1 d2 MIRG_L sum msbh msbhb t0h t1h t2h t3h t4h t5h t0hb t1h
 xota_mir VDD VSS vbn vbp d1 d2 MIRG_D ota_p
 
 * output amplifier and feedback
-xamp VDD VSS vbn vbp VREF sum AMP_D outamp
-xfb VDD VSS AMP_L OUT sum VREF fsh fshb cih cihb feedback
+xamp VDD VSS vbn vbp VREF inn AMP_D outamp
+xfb VDD VSS AMP_L OUT sum VREF fsh fshb cih cihb inn feedback
 
 * comparator
 xcmp VDD VSS AMP_L VREF clkh comph comparator

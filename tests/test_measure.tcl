@@ -250,5 +250,45 @@ check_near "gate line settles in ln(1000) us" [dict get $result vgp_settle_us] [
 puts "rejection"
 check_near "rejection of a gain of 0.01" [figures::psrr [dict create scale {1e4 1e5 1e6} gain {0.001 0.01 0.1}] 1e5] 40.0 1e-9
 
+puts "output path figures"
+# OUT = VREF - 20 kOhm * I plus a bow of given heights at -25.6 uA and +25.6 uA, zero at the ends
+proc outpath_case {low_bow high_bow {resistance 20e3}} {
+    set currents {}
+    set out {}
+    set vref {}
+    for {set index -256} {$index <= 256} {incr index} {
+        set current [expr {$index * 0.2e-6}]
+        set x [expr {$current / 51.2e-6}]
+        set bow [expr {$x < 0 ? $low_bow * 4 * (-$x) * (1 + $x) : $high_bow * 4 * $x * (1 - $x)}]
+        lappend currents $current
+        lappend out [expr {1.65 + 0.3e-3 - $resistance * $current + $bow}]
+        lappend vref 1.65
+    }
+    return [dict create scale $currents out $out vref $vref]
+}
+set result [figures::outpath [outpath_case 0.0 0.0]]
+check_near "transimpedance of 20 kOhm" [dict get $result transimpedance_kohm] 20.0 1e-9
+check_near "LSB of 2.0 mV" [dict get $result lsb_mv] 2.0 1e-9
+check_near "straight line has no INL" [dict get $result inl_lsb] 0.0 1e-9
+check_near "output at zero current 0.3 mV above VREF" [dict get $result out_zero_mv] 0.3 1e-9
+set result [figures::outpath [outpath_case 0.6e-3 -1.0e-3]]
+check_near "worst bow -0.5 LSB on the high side" [dict get $result inl_signed_lsb] -0.5 1e-9
+check_near "INL is its magnitude" [dict get $result inl_lsb] 0.5 1e-9
+set result [figures::outpath [outpath_case -1.0e-3 0.6e-3]]
+check_near "worst bow -0.5 LSB on the low side" [dict get $result inl_signed_lsb] -0.5 1e-9
+set result [figures::outpath [outpath_case 0.8e-3 -0.2e-3 10e3]]
+check_near "0.8 mV bow at 10 kOhm is 0.8 LSB of 1 mV" [dict get $result inl_signed_lsb] 0.8 1e-9
+check_near "transimpedance of 10 kOhm" [dict get $result transimpedance_kohm] 10.0 1e-9
+set rising [outpath_case 0.0 0.0]
+dict set rising out [lmap value [dict get $rising out] {expr {3.3 - $value}}]
+check_error "an output rising with the current fails" {figures::outpath $rising} "*does not fall*"
+set reversed [outpath_case 0.0 0.0]
+dict set reversed scale [lreverse [dict get $reversed scale]]
+check_error "a falling sweep fails" {figures::outpath $reversed} "*does not rise*"
+set positive [outpath_case 0.0 0.0]
+dict set positive scale [lmap value [dict get $positive scale] {expr {$value + 60e-6}}]
+check_error "a sweep without zero current fails" {figures::outpath $positive} "*outside the run*"
+check_error "a garbled data file fails" {measure::read_wrdata [file join $cases outpath_garbled.txt] {out vref}} "*not a number*"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

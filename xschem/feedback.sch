@@ -9,12 +9,15 @@ T {Force switch} -40 -430 0 0 0.4 0.4 {}
 T {about 170 ohm with MFP, 10 mV at 55 uA} 150 -325 0 0 0.2 0.2 {}
 T {twice MFN for the weaker PMOS} 150 -165 0 0 0.2 0.2 {}
 T {Feedback network} 660 -430 0 0 0.4 0.4 {}
-T {18.9 kOhm, 20.0 kOhm with the sense switch at tt} 850 -325 0 0 0.2 0.2 {}
+T {20.0 kOhm at tt} 850 -325 0 0 0.2 0.2 {}
 T {3.0 pF puts the zero of Rf and Cf at 2.7 MHz, near the 1.6 MHz crossover
 with the 4 pF C_int on SUM while calibrating} 850 -165 0 0 0.2 0.2 {}
-T {sense switch on the SUM side, where both ends sit at VREF,
-so its resistance does not follow the code. 3u/5u balances the channel charge
-to about 2 fC a transition} 850 -5 0 0 0.2 0.2 {}
+T {sense switch from RX to SUM, outside the transimpedance because the
+amplifier senses RX. 3u/5u balances the channel charge to about 2 fC a transition} 850 -5 0 0 0.2 0.2 {}
+T {Kelvin sense: INN at RX while the feedback is closed.
+It carries no DC current, so its resistance stays out of the transfer} 850 315 0 0 0.2 0.2 {}
+T {INN at SUM while the feedback is open. Minimum pair,
+so it adds little charge to SUM at the FS edges} 850 635 0 0 0.2 0.2 {}
 T {Integration capacitor} 1360 -430 0 0 0.4 0.4 {}
 T {about 1 kOhm, small next to 4 pF over 2 us} 1550 -325 0 0 0.2 0.2 {}
 T {4 pF at 1.52 fF/um2} 1550 -5 0 0 0.2 0.2 {}
@@ -31,6 +34,7 @@ C {ipin.sym} -400 -90 0 0 {name=p7 lab=FS}
 C {ipin.sym} -400 -50 0 0 {name=p8 lab=FSB}
 C {ipin.sym} -400 -10 0 0 {name=p9 lab=CI}
 C {ipin.sym} -400 30 0 0 {name=p10 lab=CIB}
+C {opin.sym} -400 70 0 0 {name=p11 lab=INN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MFN l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=FS}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=OUTA}
@@ -41,7 +45,7 @@ C {lab_pin.sym} -20 -140 0 0 {name=l5 lab=FSB}
 C {lab_pin.sym} 20 -170 0 1 {name=l6 lab=OUTA}
 C {lab_pin.sym} 20 -110 0 1 {name=l7 lab=OUT}
 C {lab_pin.sym} 20 -140 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RF w=1u l=73.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RF w=1u l=77.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 700 -270 0 1 {name=l10 lab=RX}
 C {sg13g2_pr/cap_cmim.sym} 700 -140 0 0 {name=CF model=cap_cmim w=44.5u l=44.5u m=1 spiceprefix=X}
@@ -57,6 +61,26 @@ C {lab_pin.sym} 680 180 0 0 {name=l17 lab=FSB}
 C {lab_pin.sym} 720 150 0 1 {name=l18 lab=RX}
 C {lab_pin.sym} 720 210 0 1 {name=l19 lab=SUM}
 C {lab_pin.sym} 720 180 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 340 0 0 {name=MKN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 340 0 0 {name=l39 lab=FS}
+C {lab_pin.sym} 720 310 0 1 {name=l40 lab=RX}
+C {lab_pin.sym} 720 370 0 1 {name=l41 lab=INN}
+C {lab_pin.sym} 720 340 0 1 {name=l42 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=MKP l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 500 0 0 {name=l43 lab=FSB}
+C {lab_pin.sym} 720 470 0 1 {name=l44 lab=RX}
+C {lab_pin.sym} 720 530 0 1 {name=l45 lab=INN}
+C {lab_pin.sym} 720 500 0 1 {name=l46 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 660 0 0 {name=MTN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 660 0 0 {name=l47 lab=FSB}
+C {lab_pin.sym} 720 630 0 1 {name=l48 lab=SUM}
+C {lab_pin.sym} 720 690 0 1 {name=l49 lab=INN}
+C {lab_pin.sym} 720 660 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 820 0 0 {name=MTP l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 820 0 0 {name=l51 lab=FS}
+C {lab_pin.sym} 720 790 0 1 {name=l52 lab=SUM}
+C {lab_pin.sym} 720 850 0 1 {name=l53 lab=INN}
+C {lab_pin.sym} 720 820 0 1 {name=l54 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l21 lab=CI}
 C {lab_pin.sym} 1420 -330 0 1 {name=l22 lab=SUM}

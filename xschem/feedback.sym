@@ -44,3 +44,6 @@ T {CI} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=CIB dir=in}
 L 7 -120 120 -100 120 {}
 T {CIB} -95 114 0 0 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=INN dir=out}
+L 7 100 100 120 100 {}
+T {INN} 95 94 0 1 0.2 0.2 {}

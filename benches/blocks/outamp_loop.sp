@@ -24,10 +24,10 @@ vsum line2 sum 0
 csum sum 0 300f
 
 * amplifier, loop probe and feedback
-xamp vdda 0 vbn vbp vref sum outa_amp outamp
+xamp vdda 0 vbn vbp vref inn outa_amp outamp
 vprobe outa outa_amp dc 0 ac 0
 iprobe 0 outa dc 0 ac 0
-xfb vdd 0 outa out sum vref vdd 0 0 vdd feedback
+xfb vdd 0 outa out sum vref vdd 0 0 vdd inn feedback
 cload out 0 10p
 
 .control

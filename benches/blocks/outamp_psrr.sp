@@ -27,8 +27,8 @@ csum sum 0 300f
 * close the loop on the rippled supply
 * FS and CIB are tied to the rippled rail as the level shifters drive them. At full
 * current the sense switch resistance then moves with VDD and sets psrr_full_db.
-xamp vdda 0 vbn vbp vref sum outa outamp
-xfb vdda 0 outa out sum vref vdda 0 0 vdda feedback
+xamp vdda 0 vbn vbp vref inn outa outamp
+xfb vdda 0 outa out sum vref vdda 0 0 vdda inn feedback
 cload out 0 10p
 
 .control
