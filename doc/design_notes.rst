@@ -106,6 +106,9 @@ Sense switch inside the transimpedance
    ss_cold and ff_hot) now gives 0.017, 0.011 and 0.090 LSB and a transimpedance of 20.005,
    21.79 and 18.37 kOhm. SUM now sits the sense switch's drop away from VREF, 56 to
    68 mV at full current over the three corners, and the cascoded lines on SUM take it.
+   ``signoff sim signoff/thedra.toml fullscale --corner ss_cold,ff_hot`` gives end errors of
+   0.030 and 0.089 LSB at ss_cold (-40 and 125 C) and 0.015 and 0.028 LSB at ff_hot, against
+   0.506 and 0.974 at ss_cold before, and the run at tt gives a span of 2.0438 V.
 
 Output-path bench needed gmin stepping
    The first deck ran the bias cell alone. Its gate-line loop was open, RC and DREF rested at
