@@ -110,6 +110,14 @@ Sense switch inside the transimpedance
    0.030 and 0.089 LSB at ss_cold (-40 and 125 C) and 0.015 and 0.028 LSB at ff_hot, against
    0.506 and 0.974 at ss_cold before, and the run at tt gives a span of 2.0438 V.
 
+End-code supply rejection lower with the Kelvin sense
+   ``signoff sim signoff/thedra.toml psrr --corner tt`` gives 21.8 dB at codes 0 and 1023 with
+   the Kelvin sense, against 24.3 and 24.7 dB on the previous cell (the same command on a copy
+   of that commit), and 49.4 against 49.5 dB at code 512. The sense switch's resistance falls as
+   VDD rises, because FS and FSB swing to VDD, and in series with Rf it had cancelled about a
+   fifth of the unit current's supply sensitivity. That estimate (about 400 Ohm/V on 1.1 kOhm at
+   51.2 uA) was not separated by a run. The end codes were below 40 dB before and still are.
+
 Output-path bench needed gmin stepping
    The first deck ran the bias cell alone. Its gate-line loop was open, RC and DREF rested at
    the rails, and every operating point went through dynamic gmin stepping, as it still did
