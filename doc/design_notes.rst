@@ -115,7 +115,7 @@ End-code supply rejection lower with the Kelvin sense
    the Kelvin sense, against 24.3 and 24.7 dB on the previous cell (the same command on a copy
    of that commit), and 49.4 against 49.5 dB at code 512. The sense switch's resistance falls as
    VDD rises, because FS and FSB swing to VDD, and in series with Rf it had cancelled about a
-   fifth of the unit current's supply sensitivity. That estimate (about 400 Ohm/V on 1.1 kOhm at
+   quarter of the unit current's supply sensitivity. That estimate (about 400 Ohm/V on 1.1 kOhm at
    51.2 uA) was not separated by a run. The end codes were below 40 dB before and still are.
 
 Output-path bench needed gmin stepping
