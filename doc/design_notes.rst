@@ -30,6 +30,19 @@ Power-on kick leaking supply ripple
    gate node X rests on a capacitor through the ramp and is pulled to VDD by a VBP copy once the
    bias runs, so the device is off in operation.
 
+Unit current moves with the supply at 100 kHz
+   With the Kelvin sense, ``signoff sim signoff/thedra.toml psrr`` gives 21.8, 20.8 and 22.7 dB
+   at code 0 at tt, ss_cold and ff_hot (codes 1023 alike), against 40 dB. The bench's deck at
+   tt, code 0, run by hand with more probes, gives -41 dB at 10 kHz, where VDD - VGP moves
+   1.6 mV/V, and -22 dB at 100 kHz, where it moves 15 mV/V and RC 17 mV/V against VDD. At
+   100 kHz the gate-line loop (unity gain near 170 kHz) no longer holds the reference, and VBP
+   and VBN carry about 1.4 mV/V, which moves the reference sink MNS by about 3 %/V. Two changes
+   were tried on that deck and neither is in the cell. A cascode on MNV (gate VG) cut the VCP
+   and DREF ripple from 28 and 16 mV/V to 9 and 6 mV/V and left the output unchanged. An ideal
+   20 pF from RC to VDD beside CC brought VDD - VGP to 6.2 mV/V and the rejection to 28.6 dB,
+   still short, and would move the loop's compensation that the ``pm_bias`` row holds. The end
+   codes stay on the pending list with these figures.
+
 Sink mirror
 -----------
 
@@ -147,6 +160,15 @@ Down-shifter delay measured as negative
    before VDD/2. The block bench now drives lshift_down from lshift_up, so the delay is measured
    on a real edge.
 
+Code register unknown before the first clock
+   The reset test sampled one clock after reset, so the code register, which had no reset, never
+   showed its unknown state. Sampled before the first clock edge, with RST_N falling from an
+   unknown level as at power-up, every switch output was unknown (20 of the 21 outputs' bits
+   over two samples). In reset the code now passes straight to the switches, and the register
+   keeps loading CODE for the moment RST_N rises. The untrimmed macro therefore follows CODE
+   without a clock edge, and ``fullscale``, which runs untrimmed, times settling from the CODE
+   edge.
+
 Macro
 -----
 
@@ -203,3 +225,17 @@ Time step too small in the macro transients
    trapezoidal integration with reltol 1e-4 completes the full-scale run at tt (27, -40 and
    125 C), the start-up at ss_cold and the calibration at ss_cold, and the sign-off settings are
    back to it.
+
+Operating points and transients too slow for the sign-off
+   A calibration run at ss_cold took 19 minutes with six runs at once, the stability bench at
+   ss_cold over 30 minutes, and a whole CI run 54 minutes. With ``rusage`` on the first 20 us of
+   the ss_cold calibration deck, 149 of its 194 s went into factoring the matrix (Sparse 1.3,
+   23 ms a factorization). The KLU solver takes the same 2128 time points in 31 s, and a whole
+   calibration at ss_cold in 2 min 39 s when run alone; the options carry ``klu``. Every
+   operating point of the static benches then still went through dynamic gmin stepping, and at
+   ss_cold nodesets taken from tt led Newton to NaN. The ``nodesets`` bench now ramps the supply
+   in each static state (codes 512, 0 and 1023, and 512 with C_int on SUM) at the three corners,
+   and ``make nodesets`` writes ``benches/nodesets.spice``, which picks each node's value by the
+   supply and the state. The psrr, gateline and stability benches converge directly at the
+   three corners (``signoff sim signoff/thedra.toml stability`` in 19 s for all three corners,
+   no gmin stepping in any log). The file must be written again after a circuit change.
