@@ -36,3 +36,10 @@ C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=in_bar}
 C {lab_pin.sym} 440 -60 0 1 {name=l14 lab=OUT}
 C {lab_pin.sym} 440 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 440 -30 0 1 {name=l16 lab=VSS}
+T {Wire loads} 40 140 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 270 0 1 {name=l17 lab=in_bar}
+C {lab_pin.sym} 0 330 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 100 270 0 1 {name=l19 lab=OUT}
+C {lab_pin.sym} 100 330 0 1 {name=l20 lab=VSS}

@@ -77,3 +77,42 @@ C {lab_pin.sym} 820 310 0 0 {name=l37 lab=latch}
 C {lab_pin.sym} 860 280 0 1 {name=l38 lab=OUTB}
 C {lab_pin.sym} 860 340 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 860 310 0 1 {name=l40 lab=VSS}
+T {Power-up state} 40 480 0 0 0.4 0.4 {}
+T {While VDDL is low both pull-downs are off. As VDD ramps, CU lifts latch_bar
+and CD holds latch, so the latch comes up as for IN low (OUT low, OUTB high).
+An input that is high when VDDL arrives then flips it through M3} 60 540 0 0 0.2 0.2 {}
+T {Weak cross-coupled pull-downs hold the low side while VDDL
+is off, so the output inverters see a rail and draw nothing.
+Each is off when its side is pulled down, so M3 and M4 fight M5 and M6 only} 1300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -30 0 0 {name=M11 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l55 lab=latch_bar}
+C {lab_pin.sym} 1300 -60 0 1 {name=l56 lab=latch}
+C {lab_pin.sym} 1300 0 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1300 -30 0 1 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 140 0 0 {name=M12 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 140 0 0 {name=l59 lab=latch}
+C {lab_pin.sym} 1300 110 0 1 {name=l60 lab=latch_bar}
+C {lab_pin.sym} 1300 170 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1300 140 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CU model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 0 730 0 1 {name=l42 lab=latch_bar}
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=CD model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 670 0 1 {name=l43 lab=latch}
+C {lab_pin.sym} 200 730 0 1 {name=l44 lab=VSS}
+T {Wire loads} 460 480 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 460 700 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 460 670 0 1 {name=l45 lab=in_bar}
+C {lab_pin.sym} 460 730 0 1 {name=l46 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 560 700 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 670 0 1 {name=l47 lab=latch}
+C {lab_pin.sym} 560 730 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 660 700 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 660 670 0 1 {name=l49 lab=latch_bar}
+C {lab_pin.sym} 660 730 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 760 700 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 760 670 0 1 {name=l51 lab=OUT}
+C {lab_pin.sym} 760 730 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 860 700 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 860 670 0 1 {name=l53 lab=OUTB}
+C {lab_pin.sym} 860 730 0 1 {name=l54 lab=VSS}
