@@ -9,7 +9,35 @@ namespace eval figures {
     variable calibrate_times {code0 71.99e-6 code1023 77.99e-6 code511 83.99e-6 code512 89.99e-6 idd_from 89e-6 idd_to 90e-6 clock 1e-6}
     variable fullscale_times {code128 24.99e-6 code384 30.99e-6 code640 36.99e-6 code896 42.99e-6 code0 48.99e-6
         rise 49.001e-6 code1023 56.99e-6 fall 57.001e-6 code0_after 64.99e-6}
-    variable startup_times {first_ramp_end 5e-6 first_final 34.99e-6 second_ramp_end 45e-6 second_final 74.99e-6 lsb 2e-3 vgp_band 1e-3}
+    variable startup_ramps {
+        vdd_first_code512  {code 512 ramp_end 10e-6 final 38.99e-6}
+        vdd_first_code0    {code 0 ramp_end 55e-6 final 83.99e-6}
+        vddl_first_code512 {code 512 ramp_end 100e-6 final 128.99e-6}
+        vddl_first_code0   {code 0 ramp_end 145e-6 final 173.99e-6}
+    }
+    variable vgp_band 1e-3
+
+    # The LSB is 100 nA into rppd: 234 to 286 ohm/sq against 260 typical, TC1 170 ppm/K and
+    # TC2 0.4 ppm/K2 from 27 C over -40 to 125 C, with 5 % more for the unit current.
+    variable lsb_nominal 2e-3
+    variable rppd {sheet_low 234.0 sheet_typical 260.0 sheet_high 286.0 tc1 170e-6 tc2 0.4e-6 tnom 27.0 cold -40.0 hot 125.0}
+    variable unit_spread 0.05
+}
+
+# Lowest and highest LSB that the resistor's range and the unit current allow
+proc figures::lsb_range {} {
+    variable lsb_nominal
+    variable rppd
+    variable unit_spread
+    dict with rppd {}
+    set factors {}
+    foreach temp [list $cold $tnom $hot] {
+        set delta [expr {$temp - $tnom}]
+        lappend factors [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
+    }
+    set low [expr {$lsb_nominal * $sheet_low / $sheet_typical * [tcl::mathfunc::min {*}$factors] * (1.0 - $unit_spread)}]
+    set high [expr {$lsb_nominal * $sheet_high / $sheet_typical * [tcl::mathfunc::max {*}$factors] * (1.0 + $unit_spread)}]
+    return [list $low $high]
 }
 
 # Figures of the calibration bench: data holds scale, out, idd, ready, rst_n, fs, t0..t5, outl_dref, d2_d1
@@ -84,17 +112,50 @@ proc figures::fullscale {data} {
     return $result
 }
 
-# Figures of the start-up bench: data holds scale, out and vdd_vgp
+# Figures of the start-up bench: data holds scale, out, vref and vdd_vgp. Each power-up is timed
+# from the end of its ramp until OUT stays within 1 LSB of VREF + (code - 512) LSB, with the
+# LSB from the settled codes of the same run. An LSB outside lsb_range gives every power-up its
+# whole window, so that a dead or flat output fails the row.
 proc figures::startup {data} {
-    variable startup_times
+    variable startup_ramps
+    variable vgp_band
     set times [dict get $data scale]
-    dict with startup_times {}
-    set first [measure::settle_time $times [dict get $data out] $first_ramp_end $first_final $lsb]
-    set second [measure::settle_time $times [dict get $data out] $second_ramp_end $second_final $lsb]
-    set result [dict create start_us [expr {1e6 * max($first, $second)}]]
-    dict set result start_code512_us [expr {1e6 * $first}]
-    dict set result start_code0_us [expr {1e6 * $second}]
-    dict set result vgp_settle_us [expr {1e6 * [measure::settle_time $times [dict get $data vdd_vgp] $first_ramp_end $first_final $vgp_band]}]
+    set out [dict get $data out]
+    set vref [dict get $data vref]
+
+    # read the settled level of each code
+    set settled [dict create 512 {} 0 {}]
+    dict for {name ramp} $startup_ramps {
+        dict with ramp {}
+        dict lappend settled $code [measure::value_at $times $out $final]
+    }
+    foreach code {512 0} {
+        set levels [dict get $settled $code]
+        if {[llength $levels] == 0} { error "figures: no power-up at code $code" }
+        set mean($code) [expr {[tcl::mathop::+ {*}$levels] / double([llength $levels])}]
+    }
+    set lsb [expr {($mean(512) - $mean(0)) / 512.0}]
+    lassign [lsb_range] lsb_low lsb_high
+    set valid [expr {$lsb >= $lsb_low && $lsb <= $lsb_high}]
+    set result [dict create lsb_mv [expr {1e3 * $lsb}] lsb_valid $valid]
+
+    # time each power-up into its band
+    set starts {}
+    set gates {}
+    dict for {name ramp} $startup_ramps {
+        dict with ramp {}
+        if {$valid} {
+            set target [expr {[measure::value_at $times $vref $final] + ($code - 512) * $lsb}]
+            set start [measure::time_into_band $times $out $ramp_end $final $target $lsb]
+        } else {
+            set start [expr {$final - $ramp_end}]
+        }
+        lappend starts $start
+        dict set result start_${name}_us [expr {1e6 * $start}]
+        lappend gates [measure::settle_time $times [dict get $data vdd_vgp] $ramp_end $final $vgp_band]
+    }
+    dict set result start_us [expr {1e6 * [tcl::mathfunc::max {*}$starts]}]
+    dict set result vgp_settle_us [expr {1e6 * [tcl::mathfunc::max {*}$gates]}]
     return $result
 }
 

@@ -21,7 +21,7 @@ proc measure::read_wrdata {path names} {
             error "measure: $path line [expr {$count + 1}] has [llength $line] fields, expected [expr {2 * [llength $names]}]"
         }
         foreach field $line {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
                 error "measure: $path line [expr {$count + 1}] has a field that is not a number: $field"
             }
         }
@@ -116,6 +116,41 @@ proc measure::settle_time {times values start stop band} {
         return [expr {$stop - $start}]
     }
     return [expr {$exit - $start}]
+}
+
+# Time from start until the waveform stays within band of a target up to stop. A waveform
+# outside the band at stop gets the whole window, so that a limit shorter than the window fails.
+proc measure::time_into_band {times values start stop target band} {
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window $start to $stop is outside the run ([lindex $times 0] to [lindex $times end])"
+    }
+    set entry $start
+    set previous_time $start
+    set previous_error [expr {abs([value_at $times $values $start] - $target)}]
+    set inside [expr {$previous_error <= $band}]
+    foreach time $times value $values {
+        if {$time <= $start} continue
+        if {$time > $stop} {
+            set time $stop
+            set value [value_at $times $values $stop]
+        }
+        set error [expr {abs($value - $target)}]
+        if {$error > $band} {
+            set inside 0
+        } elseif {!$inside} {
+            # interpolate the entry into the band
+            set entry [expr {$previous_time + ($previous_error - $band) * ($time - $previous_time) / ($previous_error - $error)}]
+            set inside 1
+        }
+        set previous_time $time
+        set previous_error $error
+        if {$time >= $stop} break
+    }
+    if {!$inside} { return [expr {$stop - $start}] }
+    return [expr {$entry - $start}]
 }
 
 # Time average over a window (trapezoids)

@@ -39,7 +39,7 @@ switch -- $bench {
         print_all [figures::fullscale [measure::read_wrdata fullscale.txt {out}]]
     }
     startup {
-        print_all [figures::startup [measure::read_wrdata startup.txt {out vdd_vgp}]]
+        print_all [figures::startup [measure::read_wrdata startup.txt {out vref vdd_vgp}]]
     }
     psrr {
         foreach code {512 0 1023} {

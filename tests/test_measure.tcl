@@ -228,24 +228,83 @@ set broken [calibration_case {0 0 0} {0 0 0}]
 dict set broken ready [lrepeat [llength [dict get $broken scale]] 0.0]
 check_error "no ready fails" {figures::calibrate $broken 1.2} "*no rise crossing*"
 
+puts "time into a band"
+lassign [sampled 0 20e-6 0.01e-6 {expr {$t < 1e-6 ? 0.0 : 1.0 - exp(-($t - 1e-6) / 1e-6)}}] times step
+check_near "rising step enters 1 mV of 1 V after ln(1000) us" [measure::time_into_band $times $step 1e-6 19e-6 1.0 1e-3] [expr {log(1000) * 1e-6}] 2e-8
+check_near "falling step likewise" [measure::time_into_band $times [lmap v $step {expr {2.0 - $v}}] 1e-6 19e-6 1.0 1e-3] [expr {log(1000) * 1e-6}] 2e-8
+check_near "a target 2 mV off the final level is never reached" [measure::time_into_band $times $step 1e-6 19e-6 1.002 1e-3] 18e-6 1e-12
+check_near "a waveform inside from the start takes no time" [measure::time_into_band $times [lrepeat [llength $times] 1.0] 1e-6 19e-6 1.0 1e-3] 0.0 1e-12
+check_near "leaving the band again restarts the time" [measure::time_into_band $sine_times [lmap v $sine {expr {abs($v) < 0.5 ? 0.0 : $v}}] 0 9e-6 0.0 0.1] 9e-6 1e-12
+check_error "a window beyond the run fails" {measure::time_into_band $times $step 1e-6 21e-6 1.0 1e-3} "*outside the run*"
+check_error "an empty window fails" {measure::time_into_band $times $step 5e-6 5e-6 1.0 1e-3} "*empty window*"
+
 puts "start-up figures"
-# output settles from 0 with 2 us after each ramp, VGP with 1 us
-set times {}
-set out {}
-set gate {}
-for {set index 0} {$index <= 7500} {incr index} {
-    set t [expr {$index * 0.01e-6}]
-    lappend times $t
-    set begin [expr {$t < 40e-6 ? 5e-6 : 45e-6}]
-    set tau [expr {$t < 40e-6 ? 2e-6 : 1e-6}]
-    lappend out [expr {$t < $begin ? 0.0 : 1.65 * (1.0 - exp(-($t - $begin) / $tau))}]
-    lappend gate [expr {$t < 5e-6 ? 0.0 : 1.0 * (1.0 - exp(-($t - 5e-6) / 1e-6))}]
+lassign [figures::lsb_range] lsb_low lsb_high
+check "LSB range from rppd holds 1.78 to 2.24 mV" {$lsb_low > 1.6e-3 && $lsb_low < 1.78e-3 && $lsb_high > 2.24e-3 && $lsb_high < 2.4e-3}
+
+# Each power-up settles from 0 V with its own time constant to VREF + (code - 512) LSB plus an
+# offset; codes are 512, 0, 512, 0 in the bench's order of power-ups.
+proc startup_case {taus {offsets {0 0 0 0}} {lsb 2e-3} {vref 1.65}} {
+    set ramp_ends {10e-6 55e-6 100e-6 145e-6}
+    set codes {512 0 512 0}
+    set times {}
+    set out {}
+    set gate {}
+    for {set index 0} {$index <= 3480} {incr index} {
+        set t [expr {$index * 0.05e-6}]
+        lappend times $t
+        set segment [expr {min(3, int($t / 45e-6))}]
+        set begin [lindex $ramp_ends $segment]
+        set level [expr {$vref + ([lindex $codes $segment] - 512) * $lsb + [lindex $offsets $segment]}]
+        set tau [lindex $taus $segment]
+        lappend out [expr {$t < $begin ? 0.0 : $level * (1.0 - exp(-($t - $begin) / $tau))}]
+        lappend gate [expr {$t < $begin ? 0.0 : 1.0 - exp(-($t - $begin) / 1e-6)}]
+    }
+    return [dict create scale $times out $out vref [lrepeat [llength $times] $vref] vdd_vgp $gate]
 }
-set result [figures::startup [dict create scale $times out $out vdd_vgp $gate]]
-check_near "start-up at code 512 is 2 us times ln(1.65 V / 2 mV)" [dict get $result start_code512_us] [expr {2 * log(1.65 / 2e-3)}] 0.02
-check_near "start-up at code 0 is 1 us times ln(1.65 V / 2 mV)" [dict get $result start_code0_us] [expr {log(1.65 / 2e-3)}] 0.02
-check_near "start-up figure is the slower of the two" [dict get $result start_us] [expr {2 * log(1.65 / 2e-3)}] 0.02
+set rise512 [expr {log(1.65 / 2e-3)}]
+set rise0 [expr {log((1.65 - 1.024) / 2e-3)}]
+set result [figures::startup [startup_case {2e-6 1e-6 0.5e-6 0.5e-6}]]
+check_near "LSB of the run is 2.0 mV" [dict get $result lsb_mv] 2.0 1e-6
+check "the LSB is accepted" {[dict get $result lsb_valid] == 1}
+check_near "VDD first, code 512: 2 us times ln(1.65 V / 2 mV)" [dict get $result start_vdd_first_code512_us] [expr {2 * $rise512}] 0.02
+check_near "VDD first, code 0: 1 us times ln(0.626 V / 2 mV)" [dict get $result start_vdd_first_code0_us] $rise0 0.02
+check_near "VDDL first, code 512" [dict get $result start_vddl_first_code512_us] [expr {0.5 * $rise512}] 0.02
+check_near "start-up is the slowest, VDD first at code 512" [dict get $result start_us] [expr {2 * $rise512}] 0.02
 check_near "gate line settles in ln(1000) us" [dict get $result vgp_settle_us] [expr {log(1000)}] 0.02
+set result [figures::startup [startup_case {0.5e-6 0.5e-6 1e-6 2e-6}]]
+check_near "start-up is the slowest, VDDL first at code 0" [dict get $result start_us] [expr {2 * $rise0}] 0.02
+check_near "VDD first, code 512 is quick in that case" [dict get $result start_vdd_first_code512_us] [expr {0.5 * $rise512}] 0.02
+set result [figures::startup [startup_case {1e-6 1e-6 1e-6 1e-6} {0 0 0 0} 2.2e-3]]
+check_near "an LSB of 2.2 mV is taken from the run" [dict get $result lsb_mv] 2.2 1e-6
+set result [figures::startup [startup_case {1e-6 1e-6 1e-6 1e-6} {0.006 0.006 0.006 0.006}]]
+check_near "an output 3 LSB off VREF never reaches its band" [dict get $result start_us] 28.99 1e-6
+set result [figures::startup [startup_case {1e-6 1e-6 1e-6 1e-6} {0 0 0 -1.5e-3}]]
+check_near "one power-up 0.75 LSB low still enters its band" [dict get $result start_us] [expr {log(1.65 / 2e-3)}] 0.05
+
+puts "start-up figures of dead outputs"
+set flat [startup_case {1e-6 1e-6 1e-6 1e-6}]
+dict set flat out [lrepeat [llength [dict get $flat scale]] 0.0]
+set result [figures::startup $flat]
+check "an output stuck at 0 V refuses the LSB" {[dict get $result lsb_valid] == 0}
+check_near "an output stuck at 0 V fails the row" [dict get $result start_us] 28.99 1e-6
+dict set flat out [lrepeat [llength [dict get $flat scale]] 1.65]
+check_near "an output resting at VREF fails the row" [dict get [figures::startup $flat] start_us] 28.99 1e-6
+set reversed [startup_case {1e-6 1e-6 1e-6 1e-6} {0 2.048 0 2.048}]
+check_near "a reversed transfer fails the row" [dict get [figures::startup $reversed] start_us] 28.99 1e-6
+set dead [startup_case {1e-6 1e-6 1e-6 1e-6} {0 0 0 1.024}]
+check_near "code 0 dead after VDDL first fails the row" [dict get [figures::startup $dead] start_us] 28.99 1e-6
+set halved [startup_case {1e-6 1e-6 1e-6 1e-6} {0 0 0 0} 1e-3]
+check_near "half the LSB fails the row" [dict get [figures::startup $halved] start_us] 28.99 1e-6
+
+puts "start-up figures of missing or garbled data"
+set missing [startup_case {1e-6 1e-6 1e-6 1e-6}]
+dict unset missing vref
+check_error "no VREF fails" {figures::startup $missing} "*not known in dictionary*"
+set stopped [startup_case {1e-6 1e-6 1e-6 1e-6}]
+foreach name {scale out vref vdd_vgp} { dict set stopped $name [lrange [dict get $stopped $name] 0 1000] }
+check_error "a run that stopped early fails" {figures::startup $stopped} "*outside the run*"
+check_error "a garbled start-up file fails" {measure::read_wrdata [file join $cases startup_garbled.txt] {out vref vdd_vgp}} "*not a number*"
 
 puts "rejection"
 check_near "rejection of a gain of 0.01" [figures::psrr [dict create scale {1e4 1e5 1e6} gain {0.001 0.01 0.1}] 1e5] 40.0 1e-9
