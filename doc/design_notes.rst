@@ -70,13 +70,18 @@ Mirror input railed at start-up
    full-scale run at ss_cold completes at -40 and 125 C.
 
 Start-up stop at tt in the supply ramp
-   With trapezoidal integration the start-up run at tt stops at 2.89 us, inside the first supply
-   ramp, with VDD at 1.91 V and VDDL at 0.69 V. A start-up run at ss_cold with other settings
-   had stopped at the same supply levels in its second ramp, and saving every node there showed
-   the MSB level shifter's latch flipping from the state it powered up in, as the input
-   inverter's 0.69 V output began to turn on the HV pull-down against the cross-coupled PMOS.
-   The latch needs a defined power-up state; this is not built yet and the row stays on the
-   pending list. The same run completes at ss_cold (7.24 us) and ff_hot (5.63 us).
+   With trapezoidal integration the start-up run at tt stopped at 2.89 us, inside the first
+   supply ramp, with VDD at 1.91 V and VDDL at 0.69 V. A start-up run at ss_cold with other
+   settings had stopped at the same supply levels in its second ramp, and saving every node there
+   showed the MSB level shifter's latch flipping from the state it powered up in, as the input
+   rose with VDDL and began to turn on the HV pull-down against the cross-coupled PMOS. The
+   latch had no defined power-up state and no load on its nodes, so the flip regenerated with no
+   time constant, and ngspice found no step (the error names ``ibias`` only because it is the
+   first node of the matrix). The level shifters now power up in a defined state and carry their
+   wire loads (see Level shifters). The start-up bench runs four power-ups, VDD first and VDDL
+   first at codes 512 and 0, and completes at every corner with ``start_us`` of 6.12 us at tt,
+   7.36 us at ss_cold and 5.81 us at ff_hot (``signoff sim signoff/thedra.toml startup --corner
+   tt``, and likewise at the other two corners, schematic, no mismatch).
 
 Output path
 -----------
@@ -107,8 +112,51 @@ Down-shifter delay measured as negative
    before VDD/2. The block bench now drives lshift_down from lshift_up, so the delay is measured
    on a real edge.
 
+Level shifters
+--------------
+
+Latch with no power-up state
+   While VDD ramped with VDDL low, both HV pull-downs of ``lshift_up`` were off and the
+   cross-coupled PMOS pair could come up in either state. When VDDL then rose with IN high, M3
+   flipped the latch slowly, and with no capacitance on the latch nodes the whole-macro start-up
+   stopped in that flip. A 4 by 4 um MIM capacitor from latch_bar to VDD (CU) and another from
+   latch to VSS (CD) now bring the latch up as for IN low (OUT low, OUTB high). The inner nodes
+   carry their estimated wire loads (2 to 5 fF of cparasitic), and ``lshift_down`` gets the same
+   on its inner node and output.
+
+Output inverter conducting while VDDL is low
+   With CU and CD alone the low latch node floated while VDDL was low, because both pull-downs
+   were off. Coupling through the devices on VDD lifted it to 0.82 V at tt, and the output
+   inverter on it drew 25.8 uA from VDD with VDDL at 0 V (68 uA at ff_hot). Two weak
+   cross-coupled NMOS pull-downs (M11 and M12, 0.5/1 um) now hold the low side at VSS. Each is
+   off on the side that its input pulls down, so M3 and M4 still fight only the PMOS loads.
+
+The block bench ``lshift`` powers one pair of shifters VDD first and another VDDL first, both
+with IN high when the second supply arrives. Its figures (``signoff sim signoff/thedra.toml
+lshift --corner tt,ss_cold,ff_hot``, schematic) are given below. In both orders OUT settles
+high once both supplies are up.
+
+=====================================  ========  ========  ========
+figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+OUT, OUTB with VDDL at 0 V (V)         0, 3.3    0, 3.0    0, 3.6
+VDD current with VDDL at 0 V (nA)      0.002     < 0.001   1.72
+idle current, both supplies up (nA)    0.087     0.0034    20.5
+up delay, worst edge (ns)              3.23      3.94      3.08
+down delay, worst edge (ns)            0.71      1.12      0.60
+=====================================  ========  ========  ========
+
 Macro
 -----
+
+Start-up figure that a dead output passed
+   ``start_us`` timed OUT against its own final value, so an output stuck at a rail settled at
+   once and passed. Each power-up is now timed until OUT stays within 1 LSB of
+   VREF + (c - 512) LSB. The LSB comes from the settled codes 512 and 0 of the same run and must
+   lie between 1.69 and 2.36 mV (the rppd sheet range and temperature coefficients with 5 % on
+   the unit current). Outside that range every power-up gets its whole window of 29 us, which
+   fails the 20 us row. The planted fault ``assist_drain_slip`` holds VGP at VDD, leaves OUT
+   within 5 mV of VREF at both codes, and gives 28.99 us at tt.
 
 Output amplifier supply rejection
    The first whole-macro AC run gave 34.5 dB at code 512 against the 40 dB row. VREF was clean and
