@@ -122,7 +122,8 @@ Latch with no power-up state
    stopped in that flip. A 4 by 4 um MIM capacitor from latch_bar to VDD (CU) and another from
    latch to VSS (CD) now bring the latch up as for IN low (OUT low, OUTB high). The inner nodes
    carry their estimated wire loads (2 to 5 fF of cparasitic), and ``lshift_down`` gets the same
-   on its inner node and output.
+   on its inner node and output. A 1 ms VDD ramp with VDDL at 0 V, run with plain ngspice on a
+   copy of the block bench's ff_hot deck without mismatch, brings up the same state.
 
 Output inverter conducting while VDDL is low
    With CU and CD alone the low latch node floated while VDDL was low, because both pull-downs
@@ -156,7 +157,7 @@ Start-up figure that a dead output passed
    lie between 1.69 and 2.36 mV (the rppd sheet range and temperature coefficients with 5 % on
    the unit current). Outside that range every power-up gets its whole window of 29 us, which
    fails the 20 us row. The planted fault ``assist_drain_slip`` holds VGP at VDD, leaves OUT
-   within 5 mV of VREF at both codes, and gives 28.99 us at tt.
+   within 5 mV of VREF at both codes, and gives 28.99 us at every corner.
 
 Output amplifier supply rejection
    The first whole-macro AC run gave 34.5 dB at code 512 against the 40 dB row. VREF was clean and
