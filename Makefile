@@ -4,7 +4,7 @@ XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HOME ?= /root
 
-.PHONY: all netlists symbols clean
+.PHONY: all netlists schematics symbols clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -15,9 +15,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@
 
+# write the generated schematics from their scripts beside them
+xschem/array.sch: xschem/array_sch.tcl
+	tclsh $< $@
+
+xschem/mirror.sch: xschem/mirror_sch.tcl
+	tclsh $< $@
+
+xschem/ota_n.sch xschem/ota_p.sch: xschem/ota_sch.tcl
+	tclsh $< $(basename $(notdir $@)) $@
+
 # write a leaf cell's symbol from its ports
 xschem/%.sym: xschem/%.sch scripts/symbols.tcl
 	tclsh scripts/symbols.tcl $*
+
+schematics: xschem/array.sch xschem/mirror.sch xschem/ota_n.sch xschem/ota_p.sch
 
 symbols: $(CELLS:%=xschem/%.sym)
 

@@ -46,10 +46,10 @@ xcasc_dmp VDD VGP_L dmpl DMPG_L VSS casc_p
 
 * segment cascode
 xota_seg VDD VSS vbn vbp dref segd SEGG_D ota_n
-xcasc_seg VDD VGP_L segd SEGG_L d1 casc_p
+xcasc_seg VDD VGP_L segd SEGG_L mirin casc_p
 
 * sink mirror and its cascode loop
-xmirror VDD VSS vbn d1 d2 MIRG_L sum msbh msbhb t0h t1h t2h t3h t4h t5h t0hb t1hb t2hb t3hb t4hb t5hb mirror
+xmirror VDD VSS vbn mirin d1 d2 MIRG_L sum msbh msbhb t0h t1h t2h t3h t4h t5h t0hb t1hb t2hb t3hb t4hb t5hb mirror
 xota_mir VDD VSS vbn vbp d1 d2 MIRG_D ota_p
 
 * output amplifier and feedback

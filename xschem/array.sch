@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/array_sch.tcl; edit the script, not this file.} 0 -560 0 0 0.3 0.3 {}
+T {Written by xschem/array_sch.tcl; edit the script, not this file.} 0 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=VGP}
@@ -239,137 +239,289 @@ C {lab_pin.sym} 2420 -210 0 1 {name=l181 lab=DMPL}
 C {lab_pin.sym} 2380 -240 0 0 {name=l182 lab=BB8}
 C {lab_pin.sym} 2420 -240 0 1 {name=l183 lab=VDD}
 T {Switches are 0.5/0.45 um a unit, so every bit drops about 1 mV at 100 nA a unit} 300 -160 0 0 0.2 0.2 {}
-T {Segment: 512 units into the mirror} 2700 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -400 0 0 {name=MSa l=7u w=0.8u ng=1 m=512 model=sg13_hv_pmos spiceprefix=X}
+T {Segment: 512 units into the mirror, as 16 stacks of 32} 2700 -460 0 0 0.2 0.2 {}
+T {A device with m copies draws one width error for all of them, so the segment
+is split into 16 instances to average the width term like the array's units.} 2700 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -400 0 0 {name=MS0a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -430 0 1 {name=l184 lab=VDD}
-C {lab_pin.sym} 2720 -370 0 1 {name=l185 lab=MS_mid}
+C {lab_pin.sym} 2720 -370 0 1 {name=l185 lab=MS0_mid}
 C {lab_pin.sym} 2680 -400 0 0 {name=l186 lab=VGP}
 C {lab_pin.sym} 2720 -400 0 1 {name=l187 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -320 0 0 {name=MSb l=7u w=0.8u ng=1 m=512 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -350 0 1 {name=l188 lab=MS_mid}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -320 0 0 {name=MS0b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -350 0 1 {name=l188 lab=MS0_mid}
 C {lab_pin.sym} 2720 -290 0 1 {name=l189 lab=seg_drain}
 C {lab_pin.sym} 2680 -320 0 0 {name=l190 lab=VGP}
 C {lab_pin.sym} 2720 -320 0 1 {name=l191 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -240 0 0 {name=SS l=0.45u w=0.5u ng=1 m=512 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -270 0 1 {name=l192 lab=seg_drain}
-C {lab_pin.sym} 2720 -210 0 1 {name=l193 lab=SEGD}
-C {lab_pin.sym} 2680 -240 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -240 0 0 {name=MS1a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -270 0 1 {name=l192 lab=VDD}
+C {lab_pin.sym} 2720 -210 0 1 {name=l193 lab=MS1_mid}
+C {lab_pin.sym} 2680 -240 0 0 {name=l194 lab=VGP}
 C {lab_pin.sym} 2720 -240 0 1 {name=l195 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -160 0 0 {name=MS1b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -190 0 1 {name=l196 lab=MS1_mid}
+C {lab_pin.sym} 2720 -130 0 1 {name=l197 lab=seg_drain}
+C {lab_pin.sym} 2680 -160 0 0 {name=l198 lab=VGP}
+C {lab_pin.sym} 2720 -160 0 1 {name=l199 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -80 0 0 {name=MS2a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -110 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 2720 -50 0 1 {name=l201 lab=MS2_mid}
+C {lab_pin.sym} 2680 -80 0 0 {name=l202 lab=VGP}
+C {lab_pin.sym} 2720 -80 0 1 {name=l203 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MS2b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l204 lab=MS2_mid}
+C {lab_pin.sym} 2720 30 0 1 {name=l205 lab=seg_drain}
+C {lab_pin.sym} 2680 0 0 0 {name=l206 lab=VGP}
+C {lab_pin.sym} 2720 0 0 1 {name=l207 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 80 0 0 {name=MS3a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 50 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 2720 110 0 1 {name=l209 lab=MS3_mid}
+C {lab_pin.sym} 2680 80 0 0 {name=l210 lab=VGP}
+C {lab_pin.sym} 2720 80 0 1 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 160 0 0 {name=MS3b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 130 0 1 {name=l212 lab=MS3_mid}
+C {lab_pin.sym} 2720 190 0 1 {name=l213 lab=seg_drain}
+C {lab_pin.sym} 2680 160 0 0 {name=l214 lab=VGP}
+C {lab_pin.sym} 2720 160 0 1 {name=l215 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 240 0 0 {name=MS4a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 210 0 1 {name=l216 lab=VDD}
+C {lab_pin.sym} 2720 270 0 1 {name=l217 lab=MS4_mid}
+C {lab_pin.sym} 2680 240 0 0 {name=l218 lab=VGP}
+C {lab_pin.sym} 2720 240 0 1 {name=l219 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 320 0 0 {name=MS4b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 290 0 1 {name=l220 lab=MS4_mid}
+C {lab_pin.sym} 2720 350 0 1 {name=l221 lab=seg_drain}
+C {lab_pin.sym} 2680 320 0 0 {name=l222 lab=VGP}
+C {lab_pin.sym} 2720 320 0 1 {name=l223 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MS5a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 370 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 2720 430 0 1 {name=l225 lab=MS5_mid}
+C {lab_pin.sym} 2680 400 0 0 {name=l226 lab=VGP}
+C {lab_pin.sym} 2720 400 0 1 {name=l227 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 480 0 0 {name=MS5b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 450 0 1 {name=l228 lab=MS5_mid}
+C {lab_pin.sym} 2720 510 0 1 {name=l229 lab=seg_drain}
+C {lab_pin.sym} 2680 480 0 0 {name=l230 lab=VGP}
+C {lab_pin.sym} 2720 480 0 1 {name=l231 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 560 0 0 {name=MS6a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 530 0 1 {name=l232 lab=VDD}
+C {lab_pin.sym} 2720 590 0 1 {name=l233 lab=MS6_mid}
+C {lab_pin.sym} 2680 560 0 0 {name=l234 lab=VGP}
+C {lab_pin.sym} 2720 560 0 1 {name=l235 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 640 0 0 {name=MS6b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 610 0 1 {name=l236 lab=MS6_mid}
+C {lab_pin.sym} 2720 670 0 1 {name=l237 lab=seg_drain}
+C {lab_pin.sym} 2680 640 0 0 {name=l238 lab=VGP}
+C {lab_pin.sym} 2720 640 0 1 {name=l239 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 720 0 0 {name=MS7a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 690 0 1 {name=l240 lab=VDD}
+C {lab_pin.sym} 2720 750 0 1 {name=l241 lab=MS7_mid}
+C {lab_pin.sym} 2680 720 0 0 {name=l242 lab=VGP}
+C {lab_pin.sym} 2720 720 0 1 {name=l243 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 800 0 0 {name=MS7b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 770 0 1 {name=l244 lab=MS7_mid}
+C {lab_pin.sym} 2720 830 0 1 {name=l245 lab=seg_drain}
+C {lab_pin.sym} 2680 800 0 0 {name=l246 lab=VGP}
+C {lab_pin.sym} 2720 800 0 1 {name=l247 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 880 0 0 {name=MS8a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 850 0 1 {name=l248 lab=VDD}
+C {lab_pin.sym} 2720 910 0 1 {name=l249 lab=MS8_mid}
+C {lab_pin.sym} 2680 880 0 0 {name=l250 lab=VGP}
+C {lab_pin.sym} 2720 880 0 1 {name=l251 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 960 0 0 {name=MS8b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 930 0 1 {name=l252 lab=MS8_mid}
+C {lab_pin.sym} 2720 990 0 1 {name=l253 lab=seg_drain}
+C {lab_pin.sym} 2680 960 0 0 {name=l254 lab=VGP}
+C {lab_pin.sym} 2720 960 0 1 {name=l255 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1040 0 0 {name=MS9a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1010 0 1 {name=l256 lab=VDD}
+C {lab_pin.sym} 2720 1070 0 1 {name=l257 lab=MS9_mid}
+C {lab_pin.sym} 2680 1040 0 0 {name=l258 lab=VGP}
+C {lab_pin.sym} 2720 1040 0 1 {name=l259 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1120 0 0 {name=MS9b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1090 0 1 {name=l260 lab=MS9_mid}
+C {lab_pin.sym} 2720 1150 0 1 {name=l261 lab=seg_drain}
+C {lab_pin.sym} 2680 1120 0 0 {name=l262 lab=VGP}
+C {lab_pin.sym} 2720 1120 0 1 {name=l263 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1200 0 0 {name=MS10a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1170 0 1 {name=l264 lab=VDD}
+C {lab_pin.sym} 2720 1230 0 1 {name=l265 lab=MS10_mid}
+C {lab_pin.sym} 2680 1200 0 0 {name=l266 lab=VGP}
+C {lab_pin.sym} 2720 1200 0 1 {name=l267 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1280 0 0 {name=MS10b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1250 0 1 {name=l268 lab=MS10_mid}
+C {lab_pin.sym} 2720 1310 0 1 {name=l269 lab=seg_drain}
+C {lab_pin.sym} 2680 1280 0 0 {name=l270 lab=VGP}
+C {lab_pin.sym} 2720 1280 0 1 {name=l271 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1360 0 0 {name=MS11a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1330 0 1 {name=l272 lab=VDD}
+C {lab_pin.sym} 2720 1390 0 1 {name=l273 lab=MS11_mid}
+C {lab_pin.sym} 2680 1360 0 0 {name=l274 lab=VGP}
+C {lab_pin.sym} 2720 1360 0 1 {name=l275 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1440 0 0 {name=MS11b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1410 0 1 {name=l276 lab=MS11_mid}
+C {lab_pin.sym} 2720 1470 0 1 {name=l277 lab=seg_drain}
+C {lab_pin.sym} 2680 1440 0 0 {name=l278 lab=VGP}
+C {lab_pin.sym} 2720 1440 0 1 {name=l279 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1520 0 0 {name=MS12a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1490 0 1 {name=l280 lab=VDD}
+C {lab_pin.sym} 2720 1550 0 1 {name=l281 lab=MS12_mid}
+C {lab_pin.sym} 2680 1520 0 0 {name=l282 lab=VGP}
+C {lab_pin.sym} 2720 1520 0 1 {name=l283 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1600 0 0 {name=MS12b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1570 0 1 {name=l284 lab=MS12_mid}
+C {lab_pin.sym} 2720 1630 0 1 {name=l285 lab=seg_drain}
+C {lab_pin.sym} 2680 1600 0 0 {name=l286 lab=VGP}
+C {lab_pin.sym} 2720 1600 0 1 {name=l287 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1680 0 0 {name=MS13a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1650 0 1 {name=l288 lab=VDD}
+C {lab_pin.sym} 2720 1710 0 1 {name=l289 lab=MS13_mid}
+C {lab_pin.sym} 2680 1680 0 0 {name=l290 lab=VGP}
+C {lab_pin.sym} 2720 1680 0 1 {name=l291 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1760 0 0 {name=MS13b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1730 0 1 {name=l292 lab=MS13_mid}
+C {lab_pin.sym} 2720 1790 0 1 {name=l293 lab=seg_drain}
+C {lab_pin.sym} 2680 1760 0 0 {name=l294 lab=VGP}
+C {lab_pin.sym} 2720 1760 0 1 {name=l295 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1840 0 0 {name=MS14a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1810 0 1 {name=l296 lab=VDD}
+C {lab_pin.sym} 2720 1870 0 1 {name=l297 lab=MS14_mid}
+C {lab_pin.sym} 2680 1840 0 0 {name=l298 lab=VGP}
+C {lab_pin.sym} 2720 1840 0 1 {name=l299 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1920 0 0 {name=MS14b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1890 0 1 {name=l300 lab=MS14_mid}
+C {lab_pin.sym} 2720 1950 0 1 {name=l301 lab=seg_drain}
+C {lab_pin.sym} 2680 1920 0 0 {name=l302 lab=VGP}
+C {lab_pin.sym} 2720 1920 0 1 {name=l303 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 2000 0 0 {name=MS15a l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1970 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 2720 2030 0 1 {name=l305 lab=MS15_mid}
+C {lab_pin.sym} 2680 2000 0 0 {name=l306 lab=VGP}
+C {lab_pin.sym} 2720 2000 0 1 {name=l307 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 2080 0 0 {name=MS15b l=7u w=0.8u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2050 0 1 {name=l308 lab=MS15_mid}
+C {lab_pin.sym} 2720 2110 0 1 {name=l309 lab=seg_drain}
+C {lab_pin.sym} 2680 2080 0 0 {name=l310 lab=VGP}
+C {lab_pin.sym} 2720 2080 0 1 {name=l311 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2850 -240 0 0 {name=SS l=0.45u w=0.5u ng=1 m=512 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 -270 0 1 {name=l312 lab=seg_drain}
+C {lab_pin.sym} 2870 -210 0 1 {name=l313 lab=SEGD}
+C {lab_pin.sym} 2830 -240 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 2870 -240 0 1 {name=l315 lab=VDD}
 T {Dump floor: 4 units, with the cascode dummy 0.5 uA} 3000 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -400 0 0 {name=MFa l=7u w=0.8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -430 0 1 {name=l196 lab=VDD}
-C {lab_pin.sym} 3020 -370 0 1 {name=l197 lab=MF_mid}
-C {lab_pin.sym} 2980 -400 0 0 {name=l198 lab=VGP}
-C {lab_pin.sym} 3020 -400 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} 3020 -430 0 1 {name=l316 lab=VDD}
+C {lab_pin.sym} 3020 -370 0 1 {name=l317 lab=MF_mid}
+C {lab_pin.sym} 2980 -400 0 0 {name=l318 lab=VGP}
+C {lab_pin.sym} 3020 -400 0 1 {name=l319 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -320 0 0 {name=MFb l=7u w=0.8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -350 0 1 {name=l200 lab=MF_mid}
-C {lab_pin.sym} 3020 -290 0 1 {name=l201 lab=DMPL}
-C {lab_pin.sym} 2980 -320 0 0 {name=l202 lab=VGP}
-C {lab_pin.sym} 3020 -320 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 3020 -350 0 1 {name=l320 lab=MF_mid}
+C {lab_pin.sym} 3020 -290 0 1 {name=l321 lab=DMPL}
+C {lab_pin.sym} 2980 -320 0 0 {name=l322 lab=VGP}
+C {lab_pin.sym} 3020 -320 0 1 {name=l323 lab=VDD}
 T {Half step: 16 unit devices in series, 1/8 unit} 3300 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -400 0 0 {name=MH0 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -430 0 1 {name=l204 lab=VDD}
-C {lab_pin.sym} 3320 -370 0 1 {name=l205 lab=half_0}
-C {lab_pin.sym} 3280 -400 0 0 {name=l206 lab=VGP}
-C {lab_pin.sym} 3320 -400 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 3320 -430 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 3320 -370 0 1 {name=l325 lab=half_0}
+C {lab_pin.sym} 3280 -400 0 0 {name=l326 lab=VGP}
+C {lab_pin.sym} 3320 -400 0 1 {name=l327 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -320 0 0 {name=MH1 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -350 0 1 {name=l208 lab=half_0}
-C {lab_pin.sym} 3320 -290 0 1 {name=l209 lab=half_1}
-C {lab_pin.sym} 3280 -320 0 0 {name=l210 lab=VGP}
-C {lab_pin.sym} 3320 -320 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 3320 -350 0 1 {name=l328 lab=half_0}
+C {lab_pin.sym} 3320 -290 0 1 {name=l329 lab=half_1}
+C {lab_pin.sym} 3280 -320 0 0 {name=l330 lab=VGP}
+C {lab_pin.sym} 3320 -320 0 1 {name=l331 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -240 0 0 {name=MH2 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -270 0 1 {name=l212 lab=half_1}
-C {lab_pin.sym} 3320 -210 0 1 {name=l213 lab=half_2}
-C {lab_pin.sym} 3280 -240 0 0 {name=l214 lab=VGP}
-C {lab_pin.sym} 3320 -240 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 3320 -270 0 1 {name=l332 lab=half_1}
+C {lab_pin.sym} 3320 -210 0 1 {name=l333 lab=half_2}
+C {lab_pin.sym} 3280 -240 0 0 {name=l334 lab=VGP}
+C {lab_pin.sym} 3320 -240 0 1 {name=l335 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -160 0 0 {name=MH3 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -190 0 1 {name=l216 lab=half_2}
-C {lab_pin.sym} 3320 -130 0 1 {name=l217 lab=half_3}
-C {lab_pin.sym} 3280 -160 0 0 {name=l218 lab=VGP}
-C {lab_pin.sym} 3320 -160 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 3320 -190 0 1 {name=l336 lab=half_2}
+C {lab_pin.sym} 3320 -130 0 1 {name=l337 lab=half_3}
+C {lab_pin.sym} 3280 -160 0 0 {name=l338 lab=VGP}
+C {lab_pin.sym} 3320 -160 0 1 {name=l339 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -80 0 0 {name=MH4 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -110 0 1 {name=l220 lab=half_3}
-C {lab_pin.sym} 3320 -50 0 1 {name=l221 lab=half_4}
-C {lab_pin.sym} 3280 -80 0 0 {name=l222 lab=VGP}
-C {lab_pin.sym} 3320 -80 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 3320 -110 0 1 {name=l340 lab=half_3}
+C {lab_pin.sym} 3320 -50 0 1 {name=l341 lab=half_4}
+C {lab_pin.sym} 3280 -80 0 0 {name=l342 lab=VGP}
+C {lab_pin.sym} 3320 -80 0 1 {name=l343 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=MH5 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -30 0 1 {name=l224 lab=half_4}
-C {lab_pin.sym} 3320 30 0 1 {name=l225 lab=half_5}
-C {lab_pin.sym} 3280 0 0 0 {name=l226 lab=VGP}
-C {lab_pin.sym} 3320 0 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 3320 -30 0 1 {name=l344 lab=half_4}
+C {lab_pin.sym} 3320 30 0 1 {name=l345 lab=half_5}
+C {lab_pin.sym} 3280 0 0 0 {name=l346 lab=VGP}
+C {lab_pin.sym} 3320 0 0 1 {name=l347 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 80 0 0 {name=MH6 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 50 0 1 {name=l228 lab=half_5}
-C {lab_pin.sym} 3320 110 0 1 {name=l229 lab=half_6}
-C {lab_pin.sym} 3280 80 0 0 {name=l230 lab=VGP}
-C {lab_pin.sym} 3320 80 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} 3320 50 0 1 {name=l348 lab=half_5}
+C {lab_pin.sym} 3320 110 0 1 {name=l349 lab=half_6}
+C {lab_pin.sym} 3280 80 0 0 {name=l350 lab=VGP}
+C {lab_pin.sym} 3320 80 0 1 {name=l351 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 160 0 0 {name=MH7 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 130 0 1 {name=l232 lab=half_6}
-C {lab_pin.sym} 3320 190 0 1 {name=l233 lab=half_7}
-C {lab_pin.sym} 3280 160 0 0 {name=l234 lab=VGP}
-C {lab_pin.sym} 3320 160 0 1 {name=l235 lab=VDD}
+C {lab_pin.sym} 3320 130 0 1 {name=l352 lab=half_6}
+C {lab_pin.sym} 3320 190 0 1 {name=l353 lab=half_7}
+C {lab_pin.sym} 3280 160 0 0 {name=l354 lab=VGP}
+C {lab_pin.sym} 3320 160 0 1 {name=l355 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 240 0 0 {name=MH8 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 210 0 1 {name=l236 lab=half_7}
-C {lab_pin.sym} 3320 270 0 1 {name=l237 lab=half_8}
-C {lab_pin.sym} 3280 240 0 0 {name=l238 lab=VGP}
-C {lab_pin.sym} 3320 240 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 3320 210 0 1 {name=l356 lab=half_7}
+C {lab_pin.sym} 3320 270 0 1 {name=l357 lab=half_8}
+C {lab_pin.sym} 3280 240 0 0 {name=l358 lab=VGP}
+C {lab_pin.sym} 3320 240 0 1 {name=l359 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 320 0 0 {name=MH9 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 290 0 1 {name=l240 lab=half_8}
-C {lab_pin.sym} 3320 350 0 1 {name=l241 lab=half_9}
-C {lab_pin.sym} 3280 320 0 0 {name=l242 lab=VGP}
-C {lab_pin.sym} 3320 320 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 3320 290 0 1 {name=l360 lab=half_8}
+C {lab_pin.sym} 3320 350 0 1 {name=l361 lab=half_9}
+C {lab_pin.sym} 3280 320 0 0 {name=l362 lab=VGP}
+C {lab_pin.sym} 3320 320 0 1 {name=l363 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 400 0 0 {name=MH10 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 370 0 1 {name=l244 lab=half_9}
-C {lab_pin.sym} 3320 430 0 1 {name=l245 lab=half_10}
-C {lab_pin.sym} 3280 400 0 0 {name=l246 lab=VGP}
-C {lab_pin.sym} 3320 400 0 1 {name=l247 lab=VDD}
+C {lab_pin.sym} 3320 370 0 1 {name=l364 lab=half_9}
+C {lab_pin.sym} 3320 430 0 1 {name=l365 lab=half_10}
+C {lab_pin.sym} 3280 400 0 0 {name=l366 lab=VGP}
+C {lab_pin.sym} 3320 400 0 1 {name=l367 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 480 0 0 {name=MH11 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 450 0 1 {name=l248 lab=half_10}
-C {lab_pin.sym} 3320 510 0 1 {name=l249 lab=half_11}
-C {lab_pin.sym} 3280 480 0 0 {name=l250 lab=VGP}
-C {lab_pin.sym} 3320 480 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 3320 450 0 1 {name=l368 lab=half_10}
+C {lab_pin.sym} 3320 510 0 1 {name=l369 lab=half_11}
+C {lab_pin.sym} 3280 480 0 0 {name=l370 lab=VGP}
+C {lab_pin.sym} 3320 480 0 1 {name=l371 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 560 0 0 {name=MH12 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 530 0 1 {name=l252 lab=half_11}
-C {lab_pin.sym} 3320 590 0 1 {name=l253 lab=half_12}
-C {lab_pin.sym} 3280 560 0 0 {name=l254 lab=VGP}
-C {lab_pin.sym} 3320 560 0 1 {name=l255 lab=VDD}
+C {lab_pin.sym} 3320 530 0 1 {name=l372 lab=half_11}
+C {lab_pin.sym} 3320 590 0 1 {name=l373 lab=half_12}
+C {lab_pin.sym} 3280 560 0 0 {name=l374 lab=VGP}
+C {lab_pin.sym} 3320 560 0 1 {name=l375 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 640 0 0 {name=MH13 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 610 0 1 {name=l256 lab=half_12}
-C {lab_pin.sym} 3320 670 0 1 {name=l257 lab=half_13}
-C {lab_pin.sym} 3280 640 0 0 {name=l258 lab=VGP}
-C {lab_pin.sym} 3320 640 0 1 {name=l259 lab=VDD}
+C {lab_pin.sym} 3320 610 0 1 {name=l376 lab=half_12}
+C {lab_pin.sym} 3320 670 0 1 {name=l377 lab=half_13}
+C {lab_pin.sym} 3280 640 0 0 {name=l378 lab=VGP}
+C {lab_pin.sym} 3320 640 0 1 {name=l379 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 720 0 0 {name=MH14 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 690 0 1 {name=l260 lab=half_13}
-C {lab_pin.sym} 3320 750 0 1 {name=l261 lab=half_14}
-C {lab_pin.sym} 3280 720 0 0 {name=l262 lab=VGP}
-C {lab_pin.sym} 3320 720 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 3320 690 0 1 {name=l380 lab=half_13}
+C {lab_pin.sym} 3320 750 0 1 {name=l381 lab=half_14}
+C {lab_pin.sym} 3280 720 0 0 {name=l382 lab=VGP}
+C {lab_pin.sym} 3320 720 0 1 {name=l383 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 800 0 0 {name=MH15 l=7u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 770 0 1 {name=l264 lab=half_14}
-C {lab_pin.sym} 3320 830 0 1 {name=l265 lab=half}
-C {lab_pin.sym} 3280 800 0 0 {name=l266 lab=VGP}
-C {lab_pin.sym} 3320 800 0 1 {name=l267 lab=VDD}
+C {lab_pin.sym} 3320 770 0 1 {name=l384 lab=half_14}
+C {lab_pin.sym} 3320 830 0 1 {name=l385 lab=half}
+C {lab_pin.sym} 3280 800 0 0 {name=l386 lab=VGP}
+C {lab_pin.sym} 3320 800 0 1 {name=l387 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3450 900 0 0 {name=SHO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3470 870 0 1 {name=l268 lab=half}
-C {lab_pin.sym} 3470 930 0 1 {name=l269 lab=OUTL}
-C {lab_pin.sym} 3430 900 0 0 {name=l270 lab=HSB}
-C {lab_pin.sym} 3470 900 0 1 {name=l271 lab=VDD}
+C {lab_pin.sym} 3470 870 0 1 {name=l388 lab=half}
+C {lab_pin.sym} 3470 930 0 1 {name=l389 lab=OUTL}
+C {lab_pin.sym} 3430 900 0 0 {name=l390 lab=HSB}
+C {lab_pin.sym} 3470 900 0 1 {name=l391 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3550 900 0 0 {name=SHD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3570 870 0 1 {name=l272 lab=half}
-C {lab_pin.sym} 3570 930 0 1 {name=l273 lab=DMPL}
-C {lab_pin.sym} 3530 900 0 0 {name=l274 lab=HS}
-C {lab_pin.sym} 3570 900 0 1 {name=l275 lab=VDD}
+C {lab_pin.sym} 3570 870 0 1 {name=l392 lab=half}
+C {lab_pin.sym} 3570 930 0 1 {name=l393 lab=DMPL}
+C {lab_pin.sym} 3530 900 0 0 {name=l394 lab=HS}
+C {lab_pin.sym} 3570 900 0 1 {name=l395 lab=VDD}
 T {Wire loads for a 160 um square array, about 0.2 fF/um} 0 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l276 lab=OUTL}
-C {lab_pin.sym} 0 1230 0 1 {name=l277 lab=VDD}
+C {lab_pin.sym} 0 1170 0 1 {name=l396 lab=OUTL}
+C {lab_pin.sym} 0 1230 0 1 {name=l397 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 100 1200 0 0 {name=CW2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 100 1170 0 1 {name=l278 lab=DMPL}
-C {lab_pin.sym} 100 1230 0 1 {name=l279 lab=VDD}
+C {lab_pin.sym} 100 1170 0 1 {name=l398 lab=DMPL}
+C {lab_pin.sym} 100 1230 0 1 {name=l399 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l280 lab=SEGD}
-C {lab_pin.sym} 200 1230 0 1 {name=l281 lab=VDD}
+C {lab_pin.sym} 200 1170 0 1 {name=l400 lab=SEGD}
+C {lab_pin.sym} 200 1230 0 1 {name=l401 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CW4 model=cparasitic C=120f spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 1 {name=l282 lab=VGP}
-C {lab_pin.sym} 300 1230 0 1 {name=l283 lab=VDD}
+C {lab_pin.sym} 300 1170 0 1 {name=l402 lab=VGP}
+C {lab_pin.sym} 300 1230 0 1 {name=l403 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 1 {name=l284 lab=DREF}
-C {lab_pin.sym} 400 1230 0 1 {name=l285 lab=VDD}
+C {lab_pin.sym} 400 1170 0 1 {name=l404 lab=DREF}
+C {lab_pin.sym} 400 1230 0 1 {name=l405 lab=VDD}

@@ -23,18 +23,21 @@ T {VSS} 95 34 0 1 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VBN dir=in}
 L 7 -120 20 -100 20 {}
 T {VBN} -95 14 0 0 0.2 0.2 {}
-B 5 117.5 57.5 122.5 62.5 {name=D1 dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=IN dir=inout}
 L 7 100 60 120 60 {}
-T {D1} 95 54 0 1 0.2 0.2 {}
-B 5 117.5 77.5 122.5 82.5 {name=D2 dir=inout}
+T {IN} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=D1 dir=inout}
 L 7 100 80 120 80 {}
-T {D2} 95 74 0 1 0.2 0.2 {}
+T {D1} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=D2 dir=inout}
+L 7 100 100 120 100 {}
+T {D2} 95 94 0 1 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=CASG dir=in}
 L 7 -120 40 -100 40 {}
 T {CASG} -95 34 0 0 0.2 0.2 {}
-B 5 117.5 97.5 122.5 102.5 {name=SUM dir=inout}
-L 7 100 100 120 100 {}
-T {SUM} 95 94 0 1 0.2 0.2 {}
+B 5 117.5 117.5 122.5 122.5 {name=SUM dir=inout}
+L 7 100 120 120 120 {}
+T {SUM} 95 114 0 1 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=MSB dir=in}
 L 7 -120 60 -100 60 {}
 T {MSB} -95 54 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/ota_sch.tcl; edit the script, not this file.} 0 -560 0 0 0.3 0.3 {}
+T {Written by xschem/ota_sch.tcl; edit the script, not this file.} 0 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=VBN}

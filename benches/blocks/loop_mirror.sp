@@ -1,22 +1,29 @@
-loop_mirror: sink mirror, its active cascode and the trim segments
+loop_mirror: sink mirror fed by the segment, its active cascode and the trim segments
 
-* supply and shared biases
+* supply
 vdd vdd 0 {vdd}
-ibn vbn 0 -1u
-xbn vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-ibp vbp 0 1u
-xbp vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 
-* unit gate line from a 10-unit reference
-igp vgp 0 1u
-xref_top vdd vgp ref_mid vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=10
-xref_bot ref_mid vgp vgp vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=10
-cgp vgp vdd 10p
+* bias current, 1 uA out of the pin through 1 GOhm and 1 pF
+ibias ibias 0 1u
+ribias ibias 0 1g
+cibias ibias 0 1p
 
-* segment source, 513 units into D1
-xseg_top vdd vgp seg_mid vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=513
-xseg_bot seg_mid vgp seg vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=513
-vin seg d1 0
+* bias cell and unit array, every bit and the half step on the dump line
+xbias vdd 0 ibias dref vgp vbn vbp bias
+xarray vdd 0 vgp dref vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0
++ 0 vdd outl dmpl segd array
+
+* out line into the amplifier's virtual ground, dump line to VSS
+vline line 0 {vdd/2}
+xota_out vdd 0 vbn vbp dref outl outg ota_n
+xcasc_out vdd vgp outl outg line casc_p
+xota_dmp vdd 0 vbn vbp dref dmpl dmpg ota_n
+xcasc_dmp vdd vgp dmpl dmpg 0 casc_p
+
+* segment with its cascode into the mirror input; vin senses the 513 units
+xota_seg vdd 0 vbn vbp dref segd segg ota_n
+xcasc_seg vdd vgp segd segg seg casc_p
+vin seg in 0
 
 * summing node at half supply through 1 kOhm
 vref vref 0 {vdd/2}
@@ -42,26 +49,33 @@ vtb3 tb3 0 {vdd}
 vtb4 tb4 0 {vdd}
 vtb5 tb5 0 0
 
-* D2 goes to INN: the cascode source follows CASG, so the loop is negative only this way round
-xmirror vdd 0 vbn d1 d2 casg sum msb msbb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 mirror
+* mirror and its OTA; the loop is opened at the OTA's D2 input for the loop gain
+xmirror vdd 0 vbn in d1 d2 casg sum msb msbb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 mirror
 xota vdd 0 vbn vbp d1 sense casg ota_p
 vinject sense d2 dc 0 ac 1
 
-* Give every node 1 TOhm to ground, so that the trim sweep's operating points converge
-* without the transient fallback. The leakage is a few pA against 100 nA units.
-.options rshunt=1e12
+* Start every operating point from the trim-code-32 solution, so that it converges directly.
+* The trim sweep moves only the segments' top nodes, which get no nodeset.
+.include loop_mirror_nodesets.spice
 
 .control
 save all
 echo "loop_mirror: operating point at trim code 32"
 op
+wrnodev loop_mirror_nodes.txt
 let vdd_v = v(vdd)
 let d1_v = v(d1)
+let in_v = v(in)
 let d2_minus_d1_mv = 1000*(v(d2) - v(d1))
 let casg_v = v(casg)
+let vgp_v = v(vgp)
+let segd_v = v(segd)
 echo "d1_v = $&d1_v"
+echo "in_v = $&in_v"
 echo "d2_minus_d1_mv = $&d2_minus_d1_mv"
 echo "casg_v = $&casg_v"
+echo "vgp_v = $&vgp_v"
+echo "segd_v = $&segd_v"
 
 * loop gain by voltage injection at the OTA input
 echo "loop_mirror: loop gain"

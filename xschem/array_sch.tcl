@@ -37,7 +37,7 @@ proc wire_load {name x y net value} {
 # Header and ports
 put "v {xschem version=3.4.7 file_version=1.2}"
 foreach section {G K V S E} { put "$section {}" }
-note 0 -560 "Written by scripts/array_sch.tcl; edit the script, not this file." 0.3
+note 0 -560 "Written by xschem/array_sch.tcl; edit the script, not this file." 0.3
 set ports [list iopin VDD iopin VSS ipin VGP iopin DREF]
 for {set bit 0} {$bit < 9} {incr bit} { lappend ports ipin B$bit }
 for {set bit 0} {$bit < 9} {incr bit} { lappend ports ipin BB$bit }
@@ -73,9 +73,13 @@ note 300 -160 "Switches are 0.5/0.45 um a unit, so every bit drops about 1 mV at
 
 # Segment feeding the mirror
 set x 2700
-note $x -460 "Segment: 512 units into the mirror"
-stack MS $x -400 512 seg_drain
-mos sg13_hv_pmos SS $x -240 $switch_w $switch_l 512 SEGD VSS seg_drain VDD
+note $x -460 "Segment: 512 units into the mirror, as 16 stacks of 32"
+note $x -430 "A device with m copies draws one width error for all of them, so the segment
+is split into 16 instances to average the width term like the array's units."
+for {set group 0} {$group < 16} {incr group} {
+    stack MS$group $x [expr {-400 + 160 * $group}] 32 seg_drain
+}
+mos sg13_hv_pmos SS [expr {$x + 150}] -240 $switch_w $switch_l 512 SEGD VSS seg_drain VDD
 
 # Dump floor
 set x 3000

@@ -69,7 +69,7 @@ if {$cell eq "ota_n"} {
 # Header and ports
 put "v {xschem version=3.4.7 file_version=1.2}"
 foreach section {G K V S E} { put "$section {}" }
-note 0 -560 "Written by scripts/ota_sch.tcl; edit the script, not this file." 0.3
+note 0 -560 "Written by xschem/ota_sch.tcl; edit the script, not this file." 0.3
 set y -500
 foreach {kind net} {iopin VDD iopin VSS ipin VBN ipin VBP ipin INP ipin INN opin OUT} {
     put "C {$kind.sym} -400 $y 0 0 {name=p[incr label] lab=$net}"

@@ -6,9 +6,11 @@ set label 0
 
 set mirror_l 9u
 set m1_w 85.5u
-set m2_w 83.7u
+set m2_w 84.05u
 set mirror_ng 10
 set trim_l 8.2u
+set m3_w 40u
+set m3_ng 4
 
 proc put {text} { puts $::out $text }
 
@@ -38,8 +40,8 @@ proc two_pin {symbol name x y params top bottom} {
 # Header and ports
 put "v {xschem version=3.4.7 file_version=1.2}"
 foreach section {G K V S E} { put "$section {}" }
-note 0 -560 "Written by scripts/mirror_sch.tcl; edit the script, not this file." 0.3
-set ports [list iopin VDD iopin VSS ipin VBN iopin D1 iopin D2 ipin CASG iopin SUM ipin MSB ipin MSBB]
+note 0 -560 "Written by xschem/mirror_sch.tcl; edit the script, not this file." 0.3
+set ports [list iopin VDD iopin VSS ipin VBN iopin IN iopin D1 iopin D2 ipin CASG iopin SUM ipin MSB ipin MSBB]
 for {set bit 0} {$bit < 6} {incr bit} { lappend ports ipin T$bit }
 for {set bit 0} {$bit < 6} {incr bit} { lappend ports ipin TB$bit }
 set y -500
@@ -48,22 +50,17 @@ foreach {kind net} $ports {
     incr y 30
 }
 
-# Input device with its regulating cascode
+# Input device with its cascode
 note 0 -460 "Wide-swing input" 0.4
-mos sg13_hv_nmos M1 0 -380 $m1_w $mirror_l $mirror_ng D1 gate VSS VSS
+mos sg13_hv_nmos M1 0 -380 $m1_w $mirror_l $mirror_ng D1 IN VSS VSS
 note 60 -420 "513 units at about 5 uA a square, 770 um2 each for M1 and M2"
-mos sg13_hv_nmos M3 0 -240 10u 1u 1 gate casc D1 VSS
-note 60 -280 "M3 holds D1 near 0.45 V and drives the gate line from its drain"
-mos sg13_hv_pmos M6 200 -240 4u 2u 2 gate pref VDD VDD
-mos sg13_hv_nmos M7 200 -380 4u 2u 2 D1 VBN VSS VSS
-note 260 -330 "M6 feeds M3 with 2 uA and M7 takes the same 2 uA back out of D1,
-so M1 carries only the input current"
-two_pin cap_cmim CG 400 -240 "model=cap_cmim w=10u l=10u m=1" gate VSS
-note 460 -260 "Gate line capacitor, keeps the input loop above 60 degrees"
-mos sg13_hv_nmos MSC 400 -380 2u 1u 1 VDD D1 gate VSS
-note 460 -420 "Start-up clamp: off with D1 about 0.5 V under the gate line. When the segment
-current arrives faster than M6's 2 uA can lift the gate line, D1 rises a threshold above it
-and the excess current charges the gate line instead of pulling D1 to VDD"
+mos sg13_hv_nmos M3 0 -240 $m3_w 1u $m3_ng IN casc D1 VSS
+note 60 -280 "The whole input current passes M3 into D1, and no bias current reaches D1,
+so M1 carries exactly the segment. M3 holds D1 near 0.45 V."
+mos sg13_hv_nmos MSC 400 -380 2u 1u 1 IN IN D1 VSS
+note 460 -420 "Start-up clamp: off in operation with IN about 0.4 V over D1. While casc is still
+low at start-up it carries the input current past M3, so IN cannot rise to VDD.
+Its leakage is input current that reaches M1 as well."
 
 # Cascode bias from VBN
 note 0 -120 "Input cascode bias" 0.4
@@ -71,16 +68,16 @@ mos sg13_hv_pmos M4 0 -40 2u 2u 1 pref pref VDD VDD
 mos sg13_hv_nmos M5 0 80 2u 2u 1 pref VBN VSS VSS
 mos sg13_hv_pmos M8 200 -40 2u 2u 1 casc pref VDD VDD
 set previous casc
-for {set index 0} {$index < 4} {incr index} {
-    set next [expr {$index == 3 ? "VSS" : "casc_$index"}]
+for {set index 0} {$index < 6} {incr index} {
+    set next [expr {$index == 5 ? "VSS" : "casc_$index"}]
     mos sg13_hv_nmos MC$index 200 [expr {80 + 80 * $index}] 2u 8u 1 $previous casc $next VSS
     set previous $next
 }
-note 260 400 "Four 2/8 um diodes in series at 1 uA put casc about 0.75 V above D1"
+note 260 560 "Six 2/8 um devices in series, one diode at 1 uA, put casc about 0.85 V above D1"
 
 # Output device, cascode and MSB steering
 note 800 -460 "Output" 0.4
-mos sg13_hv_nmos M2 800 -380 $m2_w $mirror_l $mirror_ng D2 gate VSS VSS
+mos sg13_hv_nmos M2 800 -380 $m2_w $mirror_l $mirror_ng D2 IN VSS VSS
 note 860 -420 "504 units, so trim code 32 gives 512 units"
 mos sg13_hv_nmos M9 800 -240 20u 1u 2 cascode_drain CASG D2 VSS
 note 860 -280 "Cascode gate from the OTA, D2 follows D1"
@@ -99,14 +96,15 @@ foreach {bit fingers devices} {0 1 24 1 1 12 2 1 6 3 2 6 4 4 6 5 8 6} {
     set previous trim$bit
     for {set index 0} {$index < $devices} {incr index} {
         set next [expr {$index == $devices - 1 ? "VSS" : "trim${bit}_$index"}]
-        mos sg13_hv_nmos MT${bit}_$index $x [expr {-220 + 80 * $index}] ${fingers}u $trim_l $fingers $previous gate $next VSS
+        mos sg13_hv_nmos MT${bit}_$index $x [expr {-220 + 80 * $index}] ${fingers}u $trim_l $fingers $previous IN $next VSS
         set previous $next
     }
 }
 
 # Estimated wire loads
 note 0 500 "Wire loads, about 0.2 fF/um over 1 mm of routing" 0.2
-two_pin cap_cpara CW1 0 600 "model=cparasitic C=200f" D1 VSS
+two_pin cap_cpara CW1 0 600 "model=cparasitic C=200f" IN VSS
 two_pin cap_cpara CW2 100 600 "model=cparasitic C=200f" D2 VSS
+two_pin cap_cpara CW3 200 600 "model=cparasitic C=50f" D1 VSS
 
 close $out

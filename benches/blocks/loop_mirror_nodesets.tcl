@@ -1,0 +1,48 @@
+#!/usr/bin/env tclsh
+# Nodesets for the trim sweep bench
+
+# Usage: loop_mirror_nodesets.tcl TT_NODES SS_COLD_NODES FF_HOT_NODES > loop_mirror_nodesets.spice
+# Each input is the wrnodev file that loop_mirror.sp writes at trim code 32 in its run folder.
+
+# Read one wrnodev file into a dict of node voltages
+proc read_nodes {path} {
+    set channel [open $path r]
+    set nodes [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> node value]} {
+            dict set nodes $node $value
+        }
+    }
+    close $channel
+    if {[dict size $nodes] == 0} {
+        error "no node voltages in $path"
+    }
+    return $nodes
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: loop_mirror_nodesets.tcl TT SS_COLD FF_HOT"
+    exit 1
+}
+lassign [lmap path $argv {read_nodes $path}] typical slow fast
+puts stderr "loop_mirror_nodesets: [dict size $typical] nodes at tt"
+
+puts "* Nodesets of the trim sweep bench at trim code 32"
+puts "* Written by benches/blocks/loop_mirror_nodesets.tcl from the tt, ss_cold and ff_hot operating points."
+puts "* Each node is a quadratic in vdd through the three corners (3.0, 3.3 and 3.6 V)."
+
+# Skip the supply, device-internal nodes and the trim segments' switched top nodes, which move
+# by about 2 V with the code
+dict for {node value} $typical {
+    if {$node eq "vdd" || [string match *#* $node] || [regexp {^xmirror\.trim[0-5]$} $node]} {
+        continue
+    }
+    if {![dict exists $slow $node] || ![dict exists $fast $node]} {
+        error "node $node is missing at a corner"
+    }
+    set low [dict get $slow $node]
+    set high [dict get $fast $node]
+    set slope [expr {($high - $low) / 0.6}]
+    set curve [expr {($high + $low - 2 * $value) / 0.18}]
+    puts [format ".nodeset v(%s)={%.4f%+.4f*(vdd-3.3)%+.4f*(vdd-3.3)**2}" $node $value $slope $curve]
+}
