@@ -1,5 +1,5 @@
 # THEDRA build
-CELLS := array bias ota_n ota_p casc_p mirror outamp feedback comparator lshift_up lshift_down
+CELLS := array bias ota_n casc_p sink outamp feedback comparator lshift_up lshift_down
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HOME ?= /root
@@ -16,20 +16,20 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@test -s $@
 
 # write the generated schematics from their scripts beside them
-xschem/array.sch: xschem/array_sch.tcl
+xschem/array.sch: xschem/array_sch.tcl xschem/schematic.tcl
 	tclsh $< $@
 
-xschem/mirror.sch: xschem/mirror_sch.tcl
+xschem/sink.sch: xschem/sink_sch.tcl xschem/schematic.tcl
 	tclsh $< $@
 
-xschem/ota_n.sch xschem/ota_p.sch: xschem/ota_sch.tcl
-	tclsh $< $(basename $(notdir $@)) $@
+xschem/ota_n.sch: xschem/ota_sch.tcl xschem/schematic.tcl
+	tclsh $< $@
 
 # write a leaf cell's symbol from its ports
 xschem/%.sym: xschem/%.sch scripts/symbols.tcl
 	tclsh scripts/symbols.tcl $*
 
-schematics: xschem/array.sch xschem/mirror.sch xschem/ota_n.sch xschem/ota_p.sch
+schematics: xschem/array.sch xschem/sink.sch xschem/ota_n.sch
 
 symbols: $(CELLS:%=xschem/%.sym)
 

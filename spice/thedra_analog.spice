@@ -49,8 +49,7 @@ xota_seg VDD VSS vbn vbp dref segd SEGG_D ota_n
 xcasc_seg VDD VGP_L segd SEGG_L mirin casc_p
 
 * sink mirror and its cascode loop
-xmirror VDD VSS vbn mirin d1 d2 MIRG_L sum msbh msbhb t0h t1h t2h t3h t4h t5h t0hb t1hb t2hb t3hb t4hb t5hb mirror
-xota_mir VDD VSS vbn vbp d1 d2 MIRG_D ota_p
+xsink VDD VSS vbn vbp mirin d1 d2 MIRG_D MIRG_L sum msbh msbhb t0h t1h t2h t3h t4h t5h t0hb t1hb t2hb t3hb t4hb t5hb sink
 
 * output amplifier and feedback
 xamp VDD VSS vbn vbp VREF inn AMP_D outamp

@@ -6,12 +6,12 @@ S {}
 E {}
 T {Written by xschem/ota_sch.tcl; edit the script, not this file.} 0 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -420 0 0 {name=p3 lab=VBN}
-C {ipin.sym} -400 -380 0 0 {name=p4 lab=VBP}
-C {ipin.sym} -400 -340 0 0 {name=p5 lab=INP}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=INN}
-C {opin.sym} -400 -260 0 0 {name=p7 lab=OUT}
+C {iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=VBN}
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=VBP}
+C {ipin.sym} -400 -380 0 0 {name=p5 lab=INP}
+C {ipin.sym} -400 -350 0 0 {name=p6 lab=INN}
+C {opin.sym} -400 -320 0 0 {name=p7 lab=OUT}
 T {Input pair} 0 -460 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -380 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l8 lab=tail}

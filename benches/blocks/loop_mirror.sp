@@ -49,10 +49,10 @@ vtb3 tb3 0 {vdd}
 vtb4 tb4 0 {vdd}
 vtb5 tb5 0 0
 
-* mirror and its OTA; the loop is opened at the OTA's D2 input for the loop gain
-xmirror vdd 0 vbn in d1 d2 casg sum msb msbb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 mirror
-xota vdd 0 vbn vbp d1 sense casg ota_p
-vinject sense d2 dc 0 ac 1
+* sink with its cascode loop opened between the OTA output and the cascode gate
+xsink vdd 0 vbn vbp in d1 d2 casg_d casg_l sum msb msbb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 sink
+vz casg_l casg_d dc 0 ac 0
+iz 0 casg_l dc 0 ac 0
 
 * Start every operating point from the trim-code-32 solution, so that it converges directly.
 * The trim sweep moves only the segments' top nodes, which get no nodeset.
@@ -67,7 +67,7 @@ let vdd_v = v(vdd)
 let d1_v = v(d1)
 let in_v = v(in)
 let d2_minus_d1_mv = 1000*(v(d2) - v(d1))
-let casg_v = v(casg)
+let casg_v = v(casg_l)
 let vgp_v = v(vgp)
 let segd_v = v(segd)
 echo "d1_v = $&d1_v"
@@ -77,10 +77,17 @@ echo "casg_v = $&casg_v"
 echo "vgp_v = $&vgp_v"
 echo "segd_v = $&segd_v"
 
-* loop gain by voltage injection at the OTA input
+* loop gain from a voltage and a current injection (Middlebrook)
 echo "loop_mirror: loop gain"
+alter vz acmag = 1
 ac dec 40 100 1g
-let loop = -v(d2)/v(sense)
+let loop_v = -v(casg_d)/v(casg_l)
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 40 100 1g
+let probe = i(vz)
+let loop_i = probe/(1 - probe)
+let loop = (ac1.loop_v*loop_i - 1)/(ac1.loop_v + loop_i + 2)
 let gain_db = db(loop)
 let phase = 180 + 180/pi*cph(loop)
 meas ac ugb when gain_db=0

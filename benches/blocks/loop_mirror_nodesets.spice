@@ -147,83 +147,83 @@
 .nodeset v(tb4)={3.3000+1.0000*(vdd-3.3)+0.0000*(vdd-3.3)**2}
 .nodeset v(tb5)={0.0000+0.0000*(vdd-3.3)+0.0000*(vdd-3.3)**2}
 .nodeset v(d1)={0.4437+0.1939*(vdd-3.3)+0.1930*(vdd-3.3)**2}
-.nodeset v(xmirror.casc)={1.3297-0.0597*(vdd-3.3)+0.1199*(vdd-3.3)**2}
-.nodeset v(xmirror.pref)={2.3857+1.3686*(vdd-3.3)+0.2012*(vdd-3.3)**2}
-.nodeset v(xmirror.casc_0)={0.3332+0.1750*(vdd-3.3)+0.1590*(vdd-3.3)**2}
-.nodeset v(xmirror.casc_1)={0.2326+0.1270*(vdd-3.3)+0.1122*(vdd-3.3)**2}
-.nodeset v(xmirror.casc_2)={0.1590+0.0892*(vdd-3.3)+0.0771*(vdd-3.3)**2}
-.nodeset v(xmirror.casc_3)={0.0987+0.0565*(vdd-3.3)+0.0480*(vdd-3.3)**2}
-.nodeset v(xmirror.casc_4)={0.0465+0.0271*(vdd-3.3)+0.0226*(vdd-3.3)**2}
+.nodeset v(xsink.casc)={1.3297-0.0597*(vdd-3.3)+0.1199*(vdd-3.3)**2}
+.nodeset v(xsink.pref)={2.3857+1.3686*(vdd-3.3)+0.2012*(vdd-3.3)**2}
+.nodeset v(xsink.casc_0)={0.3332+0.1750*(vdd-3.3)+0.1590*(vdd-3.3)**2}
+.nodeset v(xsink.casc_1)={0.2326+0.1270*(vdd-3.3)+0.1122*(vdd-3.3)**2}
+.nodeset v(xsink.casc_2)={0.1590+0.0892*(vdd-3.3)+0.0771*(vdd-3.3)**2}
+.nodeset v(xsink.casc_3)={0.0987+0.0565*(vdd-3.3)+0.0480*(vdd-3.3)**2}
+.nodeset v(xsink.casc_4)={0.0465+0.0271*(vdd-3.3)+0.0226*(vdd-3.3)**2}
 .nodeset v(d2)={0.4440+0.1945*(vdd-3.3)+0.1936*(vdd-3.3)**2}
-.nodeset v(xmirror.cascode_drain)={1.5884+0.5007*(vdd-3.3)-0.0130*(vdd-3.3)**2}
-.nodeset v(casg)={1.3957-0.0408*(vdd-3.3)+0.1459*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_0)={0.2485+0.1047*(vdd-3.3)+0.1153*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_1)={0.2142+0.0893*(vdd-3.3)+0.0992*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_2)={0.1906+0.0793*(vdd-3.3)+0.0882*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_3)={0.1719+0.0716*(vdd-3.3)+0.0795*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_4)={0.1561+0.0651*(vdd-3.3)+0.0723*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_5)={0.1422+0.0595*(vdd-3.3)+0.0659*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_6)={0.1298+0.0545*(vdd-3.3)+0.0602*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_7)={0.1184+0.0499*(vdd-3.3)+0.0550*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_8)={0.1079+0.0457*(vdd-3.3)+0.0501*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_9)={0.0981+0.0417*(vdd-3.3)+0.0456*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_10)={0.0889+0.0379*(vdd-3.3)+0.0414*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_11)={0.0803+0.0343*(vdd-3.3)+0.0374*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_12)={0.0721+0.0309*(vdd-3.3)+0.0336*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_13)={0.0642+0.0277*(vdd-3.3)+0.0300*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_14)={0.0567+0.0245*(vdd-3.3)+0.0265*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_15)={0.0495+0.0215*(vdd-3.3)+0.0231*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_16)={0.0426+0.0185*(vdd-3.3)+0.0199*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_17)={0.0359+0.0157*(vdd-3.3)+0.0168*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_18)={0.0295+0.0129*(vdd-3.3)+0.0138*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_19)={0.0232+0.0102*(vdd-3.3)+0.0109*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_20)={0.0172+0.0076*(vdd-3.3)+0.0081*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_21)={0.0113+0.0050*(vdd-3.3)+0.0053*(vdd-3.3)**2}
-.nodeset v(xmirror.trim0_22)={0.0056+0.0025*(vdd-3.3)+0.0026*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_0)={0.2148+0.0892*(vdd-3.3)+0.0986*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_1)={0.1722+0.0715*(vdd-3.3)+0.0792*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_2)={0.1424+0.0595*(vdd-3.3)+0.0657*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_3)={0.1186+0.0499*(vdd-3.3)+0.0548*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_4)={0.0982+0.0417*(vdd-3.3)+0.0455*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_5)={0.0804+0.0343*(vdd-3.3)+0.0373*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_6)={0.0643+0.0277*(vdd-3.3)+0.0299*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_7)={0.0496+0.0215*(vdd-3.3)+0.0231*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_8)={0.0360+0.0157*(vdd-3.3)+0.0168*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_9)={0.0232+0.0102*(vdd-3.3)+0.0109*(vdd-3.3)**2}
-.nodeset v(xmirror.trim1_10)={0.0113+0.0050*(vdd-3.3)+0.0053*(vdd-3.3)**2}
-.nodeset v(xmirror.trim2_0)={0.1725+0.0717*(vdd-3.3)+0.0786*(vdd-3.3)**2}
-.nodeset v(xmirror.trim2_1)={0.1187+0.0500*(vdd-3.3)+0.0545*(vdd-3.3)**2}
-.nodeset v(xmirror.trim2_2)={0.0804+0.0344*(vdd-3.3)+0.0371*(vdd-3.3)**2}
-.nodeset v(xmirror.trim2_3)={0.0496+0.0215*(vdd-3.3)+0.0230*(vdd-3.3)**2}
-.nodeset v(xmirror.trim2_4)={0.0233+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
-.nodeset v(xmirror.trim3_0)={0.1725+0.0717*(vdd-3.3)+0.0786*(vdd-3.3)**2}
-.nodeset v(xmirror.trim3_1)={0.1187+0.0500*(vdd-3.3)+0.0545*(vdd-3.3)**2}
-.nodeset v(xmirror.trim3_2)={0.0804+0.0344*(vdd-3.3)+0.0371*(vdd-3.3)**2}
-.nodeset v(xmirror.trim3_3)={0.0496+0.0215*(vdd-3.3)+0.0230*(vdd-3.3)**2}
-.nodeset v(xmirror.trim3_4)={0.0233+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
-.nodeset v(xmirror.trim4_0)={0.1725+0.0717*(vdd-3.3)+0.0786*(vdd-3.3)**2}
-.nodeset v(xmirror.trim4_1)={0.1187+0.0500*(vdd-3.3)+0.0545*(vdd-3.3)**2}
-.nodeset v(xmirror.trim4_2)={0.0804+0.0344*(vdd-3.3)+0.0371*(vdd-3.3)**2}
-.nodeset v(xmirror.trim4_3)={0.0496+0.0215*(vdd-3.3)+0.0230*(vdd-3.3)**2}
-.nodeset v(xmirror.trim4_4)={0.0233+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
-.nodeset v(xmirror.trim5_0)={0.1702+0.0719*(vdd-3.3)+0.0790*(vdd-3.3)**2}
-.nodeset v(xmirror.trim5_1)={0.1175+0.0501*(vdd-3.3)+0.0547*(vdd-3.3)**2}
-.nodeset v(xmirror.trim5_2)={0.0797+0.0345*(vdd-3.3)+0.0372*(vdd-3.3)**2}
-.nodeset v(xmirror.trim5_3)={0.0492+0.0215*(vdd-3.3)+0.0231*(vdd-3.3)**2}
-.nodeset v(xmirror.trim5_4)={0.0231+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
-.nodeset v(xota.tail)={1.6940+0.0049*(vdd-3.3)-0.0564*(vdd-3.3)**2}
-.nodeset v(xota.fa)={0.2057+0.0776*(vdd-3.3)+0.0821*(vdd-3.3)**2}
-.nodeset v(xota.fb)={0.1999+0.0701*(vdd-3.3)+0.0822*(vdd-3.3)**2}
-.nodeset v(sense)={0.4440+0.1945*(vdd-3.3)+0.1936*(vdd-3.3)**2}
-.nodeset v(xota.na)={2.4058+1.3675*(vdd-3.3)+0.1988*(vdd-3.3)**2}
-.nodeset v(xota.vcn)={0.8845-0.2738*(vdd-3.3)-0.1028*(vdd-3.3)**2}
-.nodeset v(xota.vcp)={2.1069+1.2265*(vdd-3.3)+0.0967*(vdd-3.3)**2}
-.nodeset v(xota.sa)={2.9807+0.8457*(vdd-3.3)-0.0943*(vdd-3.3)**2}
-.nodeset v(xota.sb)={2.9797+0.8439*(vdd-3.3)-0.0956*(vdd-3.3)**2}
-.nodeset v(xota.n0)={0.1257+0.0540*(vdd-3.3)+0.0549*(vdd-3.3)**2}
-.nodeset v(xota.n1)={0.0706+0.0312*(vdd-3.3)+0.0311*(vdd-3.3)**2}
-.nodeset v(xota.n2)={0.0315+0.0142*(vdd-3.3)+0.0140*(vdd-3.3)**2}
-.nodeset v(xota.p0)={3.1098+0.9065*(vdd-3.3)-0.0612*(vdd-3.3)**2}
-.nodeset v(xota.p1)={3.1902+0.9468*(vdd-3.3)-0.0345*(vdd-3.3)**2}
-.nodeset v(xota.p2)={3.2502+0.9761*(vdd-3.3)-0.0154*(vdd-3.3)**2}
-.nodeset v(xota.xc1.1)={1.3957-0.0408*(vdd-3.3)+0.1459*(vdd-3.3)**2}
+.nodeset v(xsink.cascode_drain)={1.5884+0.5007*(vdd-3.3)-0.0130*(vdd-3.3)**2}
+.nodeset v(casg_l)={1.3957-0.0408*(vdd-3.3)+0.1459*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_0)={0.2485+0.1047*(vdd-3.3)+0.1153*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_1)={0.2142+0.0893*(vdd-3.3)+0.0992*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_2)={0.1906+0.0793*(vdd-3.3)+0.0882*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_3)={0.1719+0.0716*(vdd-3.3)+0.0795*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_4)={0.1561+0.0651*(vdd-3.3)+0.0723*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_5)={0.1422+0.0595*(vdd-3.3)+0.0659*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_6)={0.1298+0.0545*(vdd-3.3)+0.0602*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_7)={0.1184+0.0499*(vdd-3.3)+0.0550*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_8)={0.1079+0.0457*(vdd-3.3)+0.0501*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_9)={0.0981+0.0417*(vdd-3.3)+0.0456*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_10)={0.0889+0.0379*(vdd-3.3)+0.0414*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_11)={0.0803+0.0343*(vdd-3.3)+0.0374*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_12)={0.0721+0.0309*(vdd-3.3)+0.0336*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_13)={0.0642+0.0277*(vdd-3.3)+0.0300*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_14)={0.0567+0.0245*(vdd-3.3)+0.0265*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_15)={0.0495+0.0215*(vdd-3.3)+0.0231*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_16)={0.0426+0.0185*(vdd-3.3)+0.0199*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_17)={0.0359+0.0157*(vdd-3.3)+0.0168*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_18)={0.0295+0.0129*(vdd-3.3)+0.0138*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_19)={0.0232+0.0102*(vdd-3.3)+0.0109*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_20)={0.0172+0.0076*(vdd-3.3)+0.0081*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_21)={0.0113+0.0050*(vdd-3.3)+0.0053*(vdd-3.3)**2}
+.nodeset v(xsink.trim0_22)={0.0056+0.0025*(vdd-3.3)+0.0026*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_0)={0.2148+0.0892*(vdd-3.3)+0.0986*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_1)={0.1722+0.0715*(vdd-3.3)+0.0792*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_2)={0.1424+0.0595*(vdd-3.3)+0.0657*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_3)={0.1186+0.0499*(vdd-3.3)+0.0548*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_4)={0.0982+0.0417*(vdd-3.3)+0.0455*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_5)={0.0804+0.0343*(vdd-3.3)+0.0373*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_6)={0.0643+0.0277*(vdd-3.3)+0.0299*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_7)={0.0496+0.0215*(vdd-3.3)+0.0231*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_8)={0.0360+0.0157*(vdd-3.3)+0.0168*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_9)={0.0232+0.0102*(vdd-3.3)+0.0109*(vdd-3.3)**2}
+.nodeset v(xsink.trim1_10)={0.0113+0.0050*(vdd-3.3)+0.0053*(vdd-3.3)**2}
+.nodeset v(xsink.trim2_0)={0.1725+0.0717*(vdd-3.3)+0.0786*(vdd-3.3)**2}
+.nodeset v(xsink.trim2_1)={0.1187+0.0500*(vdd-3.3)+0.0545*(vdd-3.3)**2}
+.nodeset v(xsink.trim2_2)={0.0804+0.0344*(vdd-3.3)+0.0371*(vdd-3.3)**2}
+.nodeset v(xsink.trim2_3)={0.0496+0.0215*(vdd-3.3)+0.0230*(vdd-3.3)**2}
+.nodeset v(xsink.trim2_4)={0.0233+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
+.nodeset v(xsink.trim3_0)={0.1725+0.0717*(vdd-3.3)+0.0786*(vdd-3.3)**2}
+.nodeset v(xsink.trim3_1)={0.1187+0.0500*(vdd-3.3)+0.0545*(vdd-3.3)**2}
+.nodeset v(xsink.trim3_2)={0.0804+0.0344*(vdd-3.3)+0.0371*(vdd-3.3)**2}
+.nodeset v(xsink.trim3_3)={0.0496+0.0215*(vdd-3.3)+0.0230*(vdd-3.3)**2}
+.nodeset v(xsink.trim3_4)={0.0233+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
+.nodeset v(xsink.trim4_0)={0.1725+0.0717*(vdd-3.3)+0.0786*(vdd-3.3)**2}
+.nodeset v(xsink.trim4_1)={0.1187+0.0500*(vdd-3.3)+0.0545*(vdd-3.3)**2}
+.nodeset v(xsink.trim4_2)={0.0804+0.0344*(vdd-3.3)+0.0371*(vdd-3.3)**2}
+.nodeset v(xsink.trim4_3)={0.0496+0.0215*(vdd-3.3)+0.0230*(vdd-3.3)**2}
+.nodeset v(xsink.trim4_4)={0.0233+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
+.nodeset v(xsink.trim5_0)={0.1702+0.0719*(vdd-3.3)+0.0790*(vdd-3.3)**2}
+.nodeset v(xsink.trim5_1)={0.1175+0.0501*(vdd-3.3)+0.0547*(vdd-3.3)**2}
+.nodeset v(xsink.trim5_2)={0.0797+0.0345*(vdd-3.3)+0.0372*(vdd-3.3)**2}
+.nodeset v(xsink.trim5_3)={0.0492+0.0215*(vdd-3.3)+0.0231*(vdd-3.3)**2}
+.nodeset v(xsink.trim5_4)={0.0231+0.0102*(vdd-3.3)+0.0108*(vdd-3.3)**2}
+.nodeset v(xsink.ota_tail)={1.6940+0.0049*(vdd-3.3)-0.0564*(vdd-3.3)**2}
+.nodeset v(xsink.ota_fa)={0.2057+0.0776*(vdd-3.3)+0.0821*(vdd-3.3)**2}
+.nodeset v(xsink.ota_fb)={0.1999+0.0701*(vdd-3.3)+0.0822*(vdd-3.3)**2}
+.nodeset v(xsink.ota_na)={2.4058+1.3675*(vdd-3.3)+0.1988*(vdd-3.3)**2}
+.nodeset v(xsink.ota_vcn)={0.8845-0.2738*(vdd-3.3)-0.1028*(vdd-3.3)**2}
+.nodeset v(casg_d)={1.3957-0.0408*(vdd-3.3)+0.1459*(vdd-3.3)**2}
+.nodeset v(xsink.ota_vcp)={2.1069+1.2265*(vdd-3.3)+0.0967*(vdd-3.3)**2}
+.nodeset v(xsink.ota_sa)={2.9807+0.8457*(vdd-3.3)-0.0943*(vdd-3.3)**2}
+.nodeset v(xsink.ota_sb)={2.9797+0.8439*(vdd-3.3)-0.0956*(vdd-3.3)**2}
+.nodeset v(xsink.ota_n0)={0.1257+0.0540*(vdd-3.3)+0.0549*(vdd-3.3)**2}
+.nodeset v(xsink.ota_n1)={0.0706+0.0312*(vdd-3.3)+0.0311*(vdd-3.3)**2}
+.nodeset v(xsink.ota_n2)={0.0315+0.0142*(vdd-3.3)+0.0140*(vdd-3.3)**2}
+.nodeset v(xsink.ota_p0)={3.1098+0.9065*(vdd-3.3)-0.0612*(vdd-3.3)**2}
+.nodeset v(xsink.ota_p1)={3.1902+0.9468*(vdd-3.3)-0.0345*(vdd-3.3)**2}
+.nodeset v(xsink.ota_p2)={3.2502+0.9761*(vdd-3.3)-0.0154*(vdd-3.3)**2}
+.nodeset v(xsink.xota_c1.1)={1.3957-0.0408*(vdd-3.3)+0.1459*(vdd-3.3)**2}

@@ -34,7 +34,7 @@ puts "* Each node is a quadratic in vdd through the three corners (3.0, 3.3 and 
 # Skip the supply, device-internal nodes and the trim segments' switched top nodes, which move
 # by about 2 V with the code
 dict for {node value} $typical {
-    if {$node eq "vdd" || [string match *#* $node] || [regexp {^xmirror\.trim[0-5]$} $node]} {
+    if {$node eq "vdd" || [string match *#* $node] || [regexp {^xsink\.trim[0-5]$} $node]} {
         continue
     }
     if {![dict exists $slow $node] || ![dict exists $fast $node]} {

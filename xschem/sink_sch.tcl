@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Sink mirror schematic writer
+# Sink schematic writer
 
 set out [open [lindex $argv 0] w]
-set label 0
+source [file join [file dirname [info script]] schematic.tcl]
 
 set mirror_l 9u
 set m1_w 85.5u
@@ -12,43 +12,12 @@ set trim_l 8.2u
 set m3_w 40u
 set m3_ng 4
 
-proc put {text} { puts $::out $text }
-
-# Place one kit MOS with a label on every pin
-proc mos {model name x y w l ng drain gate source body} {
-    put "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=$model spiceprefix=X}"
-    if {[string match *pmos $model]} {
-        set pins [list 20 -30 $source 20 30 $drain]
-    } else {
-        set pins [list 20 -30 $drain 20 30 $source]
-    }
-    lappend pins -20 0 $gate 20 0 $body
-    foreach {dx dy net} $pins {
-        set flip [expr {$dx < 0 ? 0 : 1}]
-        put "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l[incr ::label] lab=$net}"
-    }
-}
-
-proc note {x y text {size 0.2}} { put "T {$text} $x $y 0 0 $size $size {}" }
-
-proc two_pin {symbol name x y params top bottom} {
-    put "C {sg13g2_pr/$symbol.sym} $x $y 0 0 {name=$name $params spiceprefix=X}"
-    put "C {lab_pin.sym} $x [expr {$y - 30}] 0 1 {name=l[incr ::label] lab=$top}"
-    put "C {lab_pin.sym} $x [expr {$y + 30}] 0 1 {name=l[incr ::label] lab=$bottom}"
-}
-
-# Header and ports
-put "v {xschem version=3.4.7 file_version=1.2}"
-foreach section {G K V S E} { put "$section {}" }
-note 0 -560 "Written by xschem/mirror_sch.tcl; edit the script, not this file." 0.3
-set ports [list iopin VDD iopin VSS ipin VBN iopin IN iopin D1 iopin D2 ipin CASG iopin SUM ipin MSB ipin MSBB]
+# Write the ports
+puts "sink_sch.tcl: writing [lindex $argv 0]"
+set ports [list iopin VDD iopin VSS ipin VBN ipin VBP iopin IN iopin D1 iopin D2 opin CASG_D ipin CASG_L iopin SUM ipin MSB ipin MSBB]
 for {set bit 0} {$bit < 6} {incr bit} { lappend ports ipin T$bit }
 for {set bit 0} {$bit < 6} {incr bit} { lappend ports ipin TB$bit }
-set y -500
-foreach {kind net} $ports {
-    put "C {$kind.sym} -400 $y 0 0 {name=p[incr label] lab=$net}"
-    incr y 30
-}
+header sink_sch.tcl $ports
 
 # Input device with its cascode
 note 0 -460 "Wide-swing input" 0.4
@@ -79,7 +48,7 @@ note 260 560 "Six 2/8 um devices in series, one diode at 1 uA, put casc about 0.
 note 800 -460 "Output" 0.4
 mos sg13_hv_nmos M2 800 -380 $m2_w $mirror_l $mirror_ng D2 IN VSS VSS
 note 860 -420 "504 units, so trim code 32 gives 512 units"
-mos sg13_hv_nmos M9 800 -240 20u 1u 2 cascode_drain CASG D2 VSS
+mos sg13_hv_nmos M9 800 -240 20u 1u 2 cascode_drain CASG_L D2 VSS
 note 860 -280 "Cascode gate from the OTA, D2 follows D1"
 mos sg13_hv_nmos M10 800 -100 20u 0.5u 2 SUM MSB cascode_drain VSS
 mos sg13_hv_nmos M11 1000 -100 20u 0.5u 2 VDD MSBB cascode_drain VSS
@@ -103,8 +72,13 @@ foreach {bit fingers devices} {0 1 24 1 1 12 2 1 6 3 2 6 4 4 6 5 8 6} {
 
 # Estimated wire loads
 note 0 500 "Wire loads, about 0.2 fF/um over 1 mm of routing" 0.2
-two_pin cap_cpara CW1 0 600 "model=cparasitic C=200f" IN VSS
-two_pin cap_cpara CW2 100 600 "model=cparasitic C=200f" D2 VSS
-two_pin cap_cpara CW3 200 600 "model=cparasitic C=50f" D1 VSS
+wire_load CW1 0 600 IN 200f
+wire_load CW2 100 600 D2 200f
+wire_load CW3 200 600 D1 50f
+
+
+# Cascode loop amplifier, holding D2 at D1
+note 0 1600 "Mirror OTA" 0.4
+ota p ota_ 0 2200 {VDD VDD VSS VSS VBN VBN VBP VBP INP D1 INN D2 OUT CASG_D}
 
 close $out

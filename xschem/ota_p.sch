@@ -1,131 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {Written by xschem/ota_sch.tcl; edit the script, not this file.} 0 -560 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -420 0 0 {name=p3 lab=VBN}
-C {ipin.sym} -400 -380 0 0 {name=p4 lab=VBP}
-C {ipin.sym} -400 -340 0 0 {name=p5 lab=INP}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=INN}
-C {opin.sym} -400 -260 0 0 {name=p7 lab=OUT}
-T {Input pair} 0 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -380 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -410 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 20 -350 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} -20 -380 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 20 -380 0 1 {name=l11 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -290 0 1 {name=l12 lab=tail}
-C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=fa}
-C {lab_pin.sym} -20 -260 0 0 {name=l14 lab=INP}
-C {lab_pin.sym} 20 -260 0 1 {name=l15 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -290 0 1 {name=l16 lab=tail}
-C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=fb}
-C {lab_pin.sym} 180 -260 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 220 -260 0 1 {name=l19 lab=VDD}
-T {Wide 10/1 um pair in weak inversion for gm, the mirror loop needs its UGB above 2 MHz} 0 -200 0 0 0.2 0.2 {}
-T {Folding branches, 1 uA each} 500 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -380 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -410 0 1 {name=l20 lab=fa}
-C {lab_pin.sym} 520 -350 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 480 -380 0 0 {name=l22 lab=VBN}
-C {lab_pin.sym} 520 -380 0 1 {name=l23 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -380 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -410 0 1 {name=l24 lab=fb}
-C {lab_pin.sym} 720 -350 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 680 -380 0 0 {name=l26 lab=VBN}
-C {lab_pin.sym} 720 -380 0 1 {name=l27 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -260 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -290 0 1 {name=l28 lab=na}
-C {lab_pin.sym} 520 -230 0 1 {name=l29 lab=fa}
-C {lab_pin.sym} 480 -260 0 0 {name=l30 lab=vcn}
-C {lab_pin.sym} 520 -260 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -260 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -290 0 1 {name=l32 lab=OUT}
-C {lab_pin.sym} 720 -230 0 1 {name=l33 lab=fb}
-C {lab_pin.sym} 680 -260 0 0 {name=l34 lab=vcn}
-C {lab_pin.sym} 720 -260 0 1 {name=l35 lab=VSS}
-T {Cascoded mirror load} 1000 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -380 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -410 0 1 {name=l36 lab=sa}
-C {lab_pin.sym} 1020 -350 0 1 {name=l37 lab=na}
-C {lab_pin.sym} 980 -380 0 0 {name=l38 lab=vcp}
-C {lab_pin.sym} 1020 -380 0 1 {name=l39 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -380 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -410 0 1 {name=l40 lab=sb}
-C {lab_pin.sym} 1220 -350 0 1 {name=l41 lab=OUT}
-C {lab_pin.sym} 1180 -380 0 0 {name=l42 lab=vcp}
-C {lab_pin.sym} 1220 -380 0 1 {name=l43 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=M9 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -290 0 1 {name=l44 lab=VDD}
-C {lab_pin.sym} 1020 -230 0 1 {name=l45 lab=sa}
-C {lab_pin.sym} 980 -260 0 0 {name=l46 lab=na}
-C {lab_pin.sym} 1020 -260 0 1 {name=l47 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -260 0 0 {name=M10 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -290 0 1 {name=l48 lab=VDD}
-C {lab_pin.sym} 1220 -230 0 1 {name=l49 lab=sb}
-C {lab_pin.sym} 1180 -260 0 0 {name=l50 lab=na}
-C {lab_pin.sym} 1220 -260 0 1 {name=l51 lab=VDD}
-T {Mirror devices 2/4 um at 0.5 uA keep their drains 0.2 V from the rail under the cascodes} 1000 -200 0 0 0.2 0.2 {}
-T {Cascode biases} 0 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M11 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l52 lab=VDD}
-C {lab_pin.sym} 20 30 0 1 {name=l53 lab=vcn}
-C {lab_pin.sym} -20 0 0 0 {name=l54 lab=VBP}
-C {lab_pin.sym} 20 0 0 1 {name=l55 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l56 lab=vcn}
-C {lab_pin.sym} 20 130 0 1 {name=l57 lab=n0}
-C {lab_pin.sym} -20 100 0 0 {name=l58 lab=vcn}
-C {lab_pin.sym} 20 100 0 1 {name=l59 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=M13 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l60 lab=n0}
-C {lab_pin.sym} 20 210 0 1 {name=l61 lab=n1}
-C {lab_pin.sym} -20 180 0 0 {name=l62 lab=vcn}
-C {lab_pin.sym} 20 180 0 1 {name=l63 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M14 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l64 lab=n1}
-C {lab_pin.sym} 20 290 0 1 {name=l65 lab=n2}
-C {lab_pin.sym} -20 260 0 0 {name=l66 lab=vcn}
-C {lab_pin.sym} 20 260 0 1 {name=l67 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 340 0 0 {name=M15 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 310 0 1 {name=l68 lab=n2}
-C {lab_pin.sym} 20 370 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} -20 340 0 0 {name=l70 lab=vcn}
-C {lab_pin.sym} 20 340 0 1 {name=l71 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l72 lab=vcp}
-C {lab_pin.sym} 420 30 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 380 0 0 0 {name=l74 lab=VBN}
-C {lab_pin.sym} 420 0 0 1 {name=l75 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 70 0 1 {name=l76 lab=p0}
-C {lab_pin.sym} 420 130 0 1 {name=l77 lab=vcp}
-C {lab_pin.sym} 380 100 0 0 {name=l78 lab=vcp}
-C {lab_pin.sym} 420 100 0 1 {name=l79 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 180 0 0 {name=M18 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 150 0 1 {name=l80 lab=p1}
-C {lab_pin.sym} 420 210 0 1 {name=l81 lab=p0}
-C {lab_pin.sym} 380 180 0 0 {name=l82 lab=vcp}
-C {lab_pin.sym} 420 180 0 1 {name=l83 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 260 0 0 {name=M19 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l84 lab=p2}
-C {lab_pin.sym} 420 290 0 1 {name=l85 lab=p1}
-C {lab_pin.sym} 380 260 0 0 {name=l86 lab=vcp}
-C {lab_pin.sym} 420 260 0 1 {name=l87 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 340 0 0 {name=M20 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 310 0 1 {name=l88 lab=VDD}
-C {lab_pin.sym} 420 370 0 1 {name=l89 lab=p2}
-C {lab_pin.sym} 380 340 0 0 {name=l90 lab=vcp}
-C {lab_pin.sym} 420 340 0 1 {name=l91 lab=VDD}
-T {Four 2/2 um diodes in series at 1 uA give a cascode bias about 0.15 V beyond one gate-source voltage} 0 460 0 0 0.2 0.2 {}
-T {Compensation} 800 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 10 0 1 {name=l92 lab=OUT}
-C {lab_pin.sym} 800 70 0 1 {name=l93 lab=VSS}
-T {Output capacitor sets the mirror loop UGB near 3.5 MHz} 860 20 0 0 0.2 0.2 {}
