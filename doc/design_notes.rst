@@ -68,6 +68,13 @@ Trim sweep on a transient operating point
    the OTA input instead, which stores nothing, and sets rshunt to 1e12 so that every operating
    point converges.
 
+Bias difference reaching D1
+   M6 fed 2 uA into M3 and M7 took 2 uA back out of D1, and the difference between the two
+   copies reached M1 as input current: about 1.2 LSB of sigma in M. The segment's cascode now
+   drives the gate line IN, and the whole segment current passes the common-gate M3 into D1,
+   whose gate sits on a bias of its own (six stacked 2/8 um devices). No bias current reaches D1,
+   and with 5 seeds at tt the trim sweep gives M(32) from 509.9 to 513.4 units.
+
 Mirror input railed at start-up
    The whole-macro full-scale run at ss_cold stopped at 8.05 us, 3 us after the supply ramp.
    Saving every node showed D1 rising from 0.39 V to 2.95 V at 6.7 us: the segment current came
@@ -220,6 +227,21 @@ Start-up figure that a dead output passed
    the unit current). Outside that range every power-up gets its whole window of 29 us, which
    fails the 20 us row. The planted fault ``assist_drain_slip`` holds VGP at VDD, leaves OUT
    within 5 mV of VREF at both codes, and gives 28.99 us at every corner.
+
+Carry read before the out line had settled
+   Every calibrated seed gave a negative carry (-0.29 to -0.09 LSB at tt), and the nominal run
+   -0.11 LSB at trim code 32. Operating points of the whole macro at trim code 32 (codes 0, 511,
+   512 and 1023, with the half step on and off) gave a carry of +0.016 LSB, a half step of exactly
+   0.125 LSB and a mirror gain of 512.02 units, as the trim sweep does, so the calibration itself
+   was centred. The transient showed why: going from code 511 to 512 the out line's current steps
+   from the dummy unit to 512 units, and its cascode loop (about 60 kHz) leaves a tail with a time
+   constant of about 2.3 us. The bench read code 512 after 5.5 us, 0.13 LSB short of its final
+   value. Code 512 is now held for 14 us, and the nominal carry is +0.014, -0.040 and -0.113 LSB at
+   tt, ss_cold and ff_hot (``signoff sim signoff/thedra.toml calibrate --corner X --samples 0``).
+   The figure at ff_hot is the SAR's truncation, not an offset: M(32) is 512.14 units there,
+   0.015 above the 512.125 threshold, so the SAR keeps code 31. A 5 nm finger of M2 moves M by
+   0.3 units, and M2 at 84.0 um gave M(33) from 511.90 to 512.08 over the corners, so ss_cold
+   would land at -0.10 instead. M2 stays at 84.05 um.
 
 Output amplifier supply rejection
    The first whole-macro AC run gave 34.5 dB at code 512 against the 40 dB row. VREF was clean and

@@ -6,7 +6,7 @@ namespace eval figures {}
 
 # Calibration bench timing, as driven by benches/calibrate.sp
 namespace eval figures {
-    variable calibrate_times {codes_from 72e-6 code0 71.99e-6 code1023 77.99e-6 code511 83.99e-6 code512 89.99e-6 idd_from 89e-6 idd_to 90e-6 clock 1e-6}
+    variable calibrate_times {codes_from 72e-6 code0 71.99e-6 code1023 77.99e-6 code511 83.99e-6 code512 97.99e-6 idd_from 97e-6 idd_to 98e-6 clock 1e-6}
     variable fullscale_times {code128 24.99e-6 code384 30.99e-6 code640 36.99e-6 code896 42.99e-6 code0 48.99e-6
         rise 49.001e-6 code1023 56.99e-6 fall 57.001e-6 code0_after 64.99e-6}
     variable startup_ramps {

@@ -194,13 +194,13 @@ proc calibration_case {outl_values d2_values} {
     foreach name {out idd ready rst_n fs t0 t1 t2 t3 t4 t5 outl_dref d2_d1} { set column($name) {} }
     set lsb 2e-3
     set levels {0 -1.024 72e-6 1.022 78e-6 -0.002 84e-6 0.0006}
-    for {set index 0} {$index <= 9000} {incr index} {
+    for {set index 0} {$index <= 9800} {incr index} {
         set t [expr {$index * 0.01e-6}]
         lappend times $t
         set level -1.024
         foreach {start value} $levels { if {$t >= $start} { set level $value } }
         lappend column(out) [expr {1.65 + $level}]
-        lappend column(idd) [expr {$t >= 89e-6 ? 210e-6 : 100e-6}]
+        lappend column(idd) [expr {$t >= 97e-6 ? 210e-6 : 100e-6}]
         lappend column(ready) [expr {$t >= 67e-6 ? 1.2 : 0.0}]
         lappend column(rst_n) [expr {$t >= 5e-6 ? 1.2 : 0.0}]
         # feedback opens at 30, 40 and 50 us
