@@ -142,3 +142,131 @@ Cases from the second review
        degrees at every corner. The planted fault ``cc_side_slip`` shrinks the loop's
        compensation capacitor and must fail that row.
      - ``gateline`` prints ``pm_bias_deg``.
+
+Findings on the first cut
+-------------------------
+
+The first cut at typical was read as a design review: its netlists, benches, measures and
+waveforms, with the plan and the specification beside them, and some benches were rerun at
+corners that the sign-off does not use. Each row is a case that failed then, or a check that
+could not fail. Figures are from the schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The sense switch sat inside the transimpedance in series with Rf, so its nonlinearity
+       entered the transfer: about 2.3 LSB of end-point INL at ss and 125 C.
+     - serious
+     - Kelvin sense: the amplifier's input is taken at RX in normal mode and through a small
+       switch at SUM while the feedback is open. Rf itself is 20 kOhm.
+     - ``outpath`` prints the output path's INL over +-51.2 uA under row ``outpath_inl``
+       (0.2 LSB): 0.017, 0.011 and 0.090 LSB at tt, ss_cold and ff_hot.
+   * - R13
+     - sigma(M) was about 2.3 LSB against 2 LSB, with a 2 uA difference between the M6 and M7
+       bias paths reaching D1 and the segment drawn as one m = 512 instance.
+     - serious
+     - The segment drives the mirror's gate line through its cascode and passes M3 into D1, so
+       no bias current reaches D1. The segment is 16 instances of m = 32.
+     - Row ``trim_code`` (4 to 59) at every corner and seed, 20 to 38 with five seeds at tt.
+       ``mirror_trim`` with 30 seeds at tt gives sigma(M) = 0.95 LSB and M(32) from 509.9 to
+       513.4 units.
+   * - R14
+     - The nominal carry was -0.16 LSB, and every seed landed negative.
+     - serious
+     - The calibration was centred (operating points at trim code 32 give +0.016 LSB). The
+       bench read code 512 before the out line's cascode loop had settled from one unit to 512,
+       and now holds the code for 14 us.
+     - ``calibrate`` without mismatch: +0.014, -0.040 and -0.113 LSB at tt, ss_cold and ff_hot.
+       The figure at ff_hot is the SAR's 0.125 LSB truncation (M(32) is 512.14 units there), so
+       the aim of 0.1 LSB is missed by 0.013 LSB at that corner (design notes).
+   * - R15
+     - ``start_us`` timed the output against its own final value, so a dead output passed.
+     - serious
+     - Start-up is timed against VREF + (c - 512) LSB, with the run's own LSB, at codes 512
+       and 0.
+     - The planted fault ``assist_drain_slip`` holds VGP at VDD and fails the ``startup`` row
+       at every corner.
+   * - R16
+     - The amplifier's margin was measured at codes 0 and 1023 only.
+     - serious
+     - Code 512 in normal mode is added, and ``pm_amp_deg`` is the worst of the states.
+     - ``stability`` at three corners.
+   * - R17
+     - A calibration run at ss_cold took 27 to 40 min, and a CI run 54 min.
+     - serious
+     - KLU for every simulation, and every static operating point starts from nodesets written
+       by ``make nodesets`` from supply ramps.
+     - The README lists each bench's time from the CI run's report.
+   * - R18
+     - The model's agreement at 16 codes by operating points at every corner would take about
+       50 min at ss_cold.
+     - serious
+     - ``transfer`` runs the 16 codes at tt only. The output path's linearity at every corner
+       comes from ``outpath``.
+     - Pending with the model.
+   * - R19
+     - Measures that pick a worst were tested in one order only.
+     - moderate
+     - Tests with unequal values in both orders.
+     - ``tests/test_measure.tcl``.
+   * - R20
+     - ``calibrate`` read code 0 at a fixed time, before a late READY.
+     - moderate
+     - Figures are read after READY's own edge, and a run fails when READY never rises, rises
+       after the codes begin, or falls again.
+     - ``tests/test_measure.tcl`` and ``calibrate``.
+   * - R21
+     - The trim steps were measured only without mismatch at ff_hot.
+     - moderate
+     - ``mirror_trim`` prints the largest and the most negative step under own rows (0.15 to
+       0.35 LSB).
+     - Rows ``trim_step_max`` and ``trim_step_min``, three corners and five seeds. With 30
+       seeds at tt the steps lie between 0.216 and 0.300 LSB.
+   * - R22
+     - Settling was timed from the CODE edge, and falling settling was not printed.
+     - moderate
+     - Settling is timed from the CLK edge that loads the code, and ``settle_fall_us`` is
+       printed.
+     - ``fullscale``.
+   * - R23
+     - The start-up transient at tt stopped at 2.89 us, because the level shifters had no
+       defined power-up state.
+     - serious
+     - Every level shifter powers up in a defined state, and ``startup`` ramps VDD first and
+       VDDL first.
+     - ``startup`` at three corners: 6.12, 7.36 and 5.81 us.
+   * - R24
+     - ``make sim`` ran six runs at once and printed nothing for minutes.
+     - moderate
+     - ``make sim`` runs the nominal macro at tt and reports its progress.
+     - Run on a clean clone.
+   * - R25
+     - The unit's sigma with the kit's width term is 0.78 % against the 0.74 % of the INL budget.
+     - moderate
+     - The unit stays at 11.2 um2. The INL stretch row carries the difference.
+     - Pending with the model (INL over 20 seeds).
+   * - R26
+     - The XSPICE bridges map an unknown level to a valid one, and the reset test sampled after
+       the first clock.
+     - moderate
+     - The reset test samples before the first clock and counts unknown outputs. The README
+       states how the bridges treat unknowns.
+     - ``ctrl_reset``.
+   * - R27
+     - The amplifier's folding nodes sit 0.18 V from the edge of saturation at ss_cold.
+     - moderate
+     - Checked with the crossing runs.
+     - ``make crossings`` (``doc/crossings.rst``).
+   * - R28
+     - Rejection at codes 0 and 1023 was 21 to 26 dB, against the 40 dB budget of R8.
+     - moderate
+     - Not met. The gate line loses its hold on VDD at 100 kHz, where its loop runs out of gain.
+     - Rows ``psrr_code0`` and ``psrr_code1023`` print 21.8, 20.8 and 22.7 dB at tt, ss_cold
+       and ff_hot and stay in ``signoff/pending``.
