@@ -62,9 +62,9 @@ test: all check
 
 # whole macro at typical, nominal devices: calibration, then a full-scale step
 sim: all
-	@echo "make sim: calibration at tt, then codes 0, 1023, 511 and 512 (about a minute)"
+	@echo "make sim: calibration at tt, then codes 0, 1023, 511 and 512 (about 2.5 minutes)"
 	signoff sim signoff/thedra.toml calibrate --corner tt --samples 0
-	@echo "make sim: full-scale steps at tt, 27, -40 and 125 C (about a minute)"
+	@echo "make sim: full-scale steps at tt, 27, -40 and 125 C (about 1.5 minutes)"
 	signoff sim signoff/thedra.toml fullscale --corner tt
 
 # nodesets of the static benches, from supply ramps at the three corners; run after a circuit change
