@@ -55,6 +55,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test check sim
 check: rtl
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_crossings.tcl
 	$(MAKE) ctrl_test
 
 test: all check
@@ -79,3 +80,8 @@ ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s tb_reset -o build/rtl/tb_reset.vvp $^
 	vvp -n build/rtl/tb_reset.vvp
+
+# shortest block benches at the crossing corners, outside CI; writes doc/crossings.rst
+.PHONY: crossings
+crossings: all
+	tclsh scripts/crossings.tcl

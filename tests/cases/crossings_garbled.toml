@@ -1,0 +1,4 @@
+[[spec]]
+name = "demo_gain"
+figure = "demo.gain_db"
+min = forty

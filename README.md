@@ -66,8 +66,12 @@ ramp at ss_cold and 5.00 us at ff_hot. The trim sweep (`signoff sim signoff/thed
 mirror_trim --corner ff_hot`, a bench that no row holds) gives M(32) = 512.19 units and trim
 steps of 0.2515 to 0.2543 LSB. Still open, and listed in `signoff/pending`: the real-number model and its rows
 (`inl_model`, `agreement`), the controller's own bench and its OpenROAD flow, the layout of the
-mirror with the extracted full-scale run, the start-up row at tt, the datasheet and the crossing
-runs.
+mirror with the extracted full-scale run, the start-up row at tt and the datasheet.
+
+The shortest bench of each block was also run at nine crossings of process, supply, temperature
+and passives, which are listed in `doc/crossings.rst` with every figure. Every row that these
+benches hold is met at each crossing, except the rejection at codes 0 and 1023, which is already
+pending (worst 20.5 dB at ss, 3.0 V, 125 C).
 
 Stability at ss_cold: the bench's operating points take far longer at -40 C than at tt (3
 minutes at tt; over 18 minutes at ss_cold in this run, where it was still running when this
@@ -94,6 +98,11 @@ To run what CI runs, the project's own tests and then every sign-off configurati
 
     make test
 
+To run the shortest block benches at the crossing corners (about four minutes, not part of CI)
+and write `doc/crossings.rst` again:
+
+    make crossings
+
 `signoff run signoff/thedra.toml` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints;
 SIGNOFF FAIL fails CI.
@@ -109,7 +118,7 @@ SIGNOFF FAIL fails CI.
 | `scripts/` | measurement procedures, bench post-processing, symbol and array writers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the controller; planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the crossing runs |
 
 ## Macro ports
 
