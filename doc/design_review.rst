@@ -262,8 +262,10 @@ could not fail. Figures are from the schematic unless the row says otherwise.
    * - R27
      - The amplifier's folding nodes sit 0.18 V from the edge of saturation at ss_cold.
      - moderate
-     - Checked with the crossing runs.
-     - ``make crossings`` (``doc/crossings.rst``).
+     - Checked with the crossing runs. No crossing failed a row of the output path, so no
+       margin was added. The folding nodes' own headroom was not printed.
+     - ``make crossings`` (``doc/crossings.rst``): ``outpath`` INL at most 0.117 LSB, at fast
+       and hot with 3.0 V.
    * - R28
      - Rejection at codes 0 and 1023 was 21 to 26 dB, against the 40 dB budget of R8.
      - moderate
