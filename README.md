@@ -19,12 +19,13 @@ code 0 to VREF + 1.022 V at code 1023, into 10 pF. The analog supply is 3.0 to 3
               │        OUTL│          DMPL│                        SEGD│
               │     ota_n─casc_p    ota_n─casc_p── VSS          ota_n─casc_p
               │        │ (DREF)           (DREF)                       │ (DREF)
-              │        ▼                                               ▼
-  VREF ──┬───────► SUM ◄──────── MSB steering ◄── mirror: M2 + trim[5:0] ◄─ M1
-         │    │     │  ▲  └─ C_int to VREF while calibrating      ota_p holds D2 = D1
-         │    │     │  └─ Rf ‖ Cf ─ sense switch ─┐
-         │    │     ▼                             │
-         │    └► outamp ── OUTA ─ force switch ───┴─ OUT (10 pF)
+              │        ▼                                               ▼ IN
+  VREF ──┬───────► SUM ◄──── MSB steering ◄── sink: M2 + trim[5:0] ◄─ M3 ◄─ M1
+         │    │     │  ▲  └─ C_int to VREF while calibrating   its PMOS-input OTA holds D2 = D1
+         │    │     │  └─ sense switch ─ RX ─ Rf ‖ Cf ─┐
+         │    │     │                   │ (Kelvin)     │
+         │    │     ▼                   ▼              │
+         │    └► outamp: INN at RX, at SUM while open ─ OUTA ─ force switch ─┴─ OUT (10 pF)
          │                   │
          └─────────► comparator ◄ OUTA, CMPCLK ─► COMP
   CLK RST_N CODE[9:0] ─► controller (SystemVerilog) ─► lshift_up x20 ─► switches, trim, FS, CI, CMPCLK
@@ -111,11 +112,11 @@ SIGNOFF FAIL fails CI.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics with their symbols |
+| `xschem/` | leaf cells as xschem schematics with their symbols, and the scripts that write the array, sink and OTA schematics |
 | `spice/` | the analog top (`thedra_core`, `thedra_analog`) and the controller's co-simulation wrapper |
 | `rtl/` | the calibration controller |
 | `benches/` | the macro benches; `benches/blocks/` holds the block benches |
-| `scripts/` | measurement procedures, bench post-processing, symbol and array writers |
+| `scripts/` | measurement procedures, bench post-processing, the symbol writer and the crossing runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the controller; planted faults |
 | `doc/` | design review, design notes and the crossing runs |
@@ -143,3 +144,24 @@ switch open and the half-step source on. The comparator strobes at the end of th
 cycle, and its decision is registered at the end of the third, before the switch closes. A
 decision of 1 means that the mirror is too strong and clears the trial bit. READY rises 6 cycles
 after the last decision, at cycle 62 of the 80 allowed.
+
+## Simulation settings
+
+Every simulation runs with the KLU solver and reltol 1e-4 (`[spice]` in `signoff/thedra.toml`),
+with trapezoidal integration. The static benches (psrr, gateline, stability) start their
+operating points from `benches/nodesets.spice`, which picks each node's value by the supply
+and by the static state (codes 512, 0 and 1023, and the calibration's closed phase), so they
+converge directly, with no gmin or source stepping. You must write that file again after a
+circuit change:
+
+    make nodesets
+
+The trim sweep has its own nodesets in `benches/blocks/loop_mirror_nodesets.spice`, written by
+the script beside it from the sweep's operating points at the three corners.
+
+The controller runs in ngspice through d_cosim and Icarus Verilog. Its inputs pass an
+`adc_bridge` with `in_low` equal to `in_high` (VDDL / 2), so every analog level becomes a
+valid 0 or 1, and its outputs pass a `dac_bridge` with `out_undef` = 0, so an unknown output
+of the logic drives 0 V into the level shifters. Unknowns therefore cannot be seen in the
+analog runs; the reset test (`ctrl_reset`) samples the controller's outputs in Icarus before
+the first clock edge and counts every X or Z.
