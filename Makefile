@@ -55,6 +55,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test check sim
 check: rtl
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_layout_rules.tcl
 	$(MAKE) ctrl_test
 
 test: all check
@@ -79,3 +80,9 @@ ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s tb_reset -o build/rtl/tb_reset.vvp $^
 	vvp -n build/rtl/tb_reset.vvp
+
+# latch-up and wide-metal spacing of the drawn sink block
+.PHONY: rules
+rules:
+	@test -f build/gds/sink.gds || { echo "make rules: build/gds/sink.gds does not exist; draw the sink block first"; exit 1; }
+	tclsh scripts/layout_rules.tcl build/gds/sink.gds

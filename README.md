@@ -98,6 +98,60 @@ To run what CI runs, the project's own tests and then every sign-off configurati
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints;
 SIGNOFF FAIL fails CI.
 
+## Layout rules
+
+Two of the kit's rules are measured on the drawn layout by `scripts/layout_rules.tcl`, in addition
+to the kit's DRC. To check the drawn sink block (`build/gds/sink.gds`), run:
+
+    make rules
+
+You can check any GDS file with `tclsh scripts/layout_rules.tcl FILE.gds [TOPCELL]`. The top cell
+can be left out when the file has only one unreferenced cell. References are flattened, with
+rotations by multiples of 90 degrees, mirroring and arrays. The script prints its figures as
+`name = number`, lists every violation with its place in um, and ends with RULES PASS or RULES
+FAIL. It exits with 1 on a violation, and with 2 when the file is missing, truncated or garbled,
+when the top cell is unknown, or when a measured layer holds a shape that is not Manhattan.
+
+| rule | layer | minimum space | wide line | parallel run |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 um | wider than 0.3 um | above 1 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um | wider than 0.39 um | above 1 um |
+| M1.f to M5.f | Metal1 to Metal5 | 0.6 um | wider than 10 um | above 10 um |
+| TM2.bR | TopMetal2 | 5 um | wider than 5 um | above 50 um |
+
+LU.b requires every point of N+ active outside NWell to lie within 20 um of a substrate tie. N+
+is Activ not covered by pSD or by nSD block, and a substrate tie is a connected piece of Activ
+under pSD, outside NWell and PWell block, that holds a contact. The worst Euclidean distance is
+found to within 1 nm. Note that the kit's own LU.b check flags an N+ area only when all of it lies
+beyond 20 um, so this measurement is stricter.
+
+A wide line is the part of a merged shape that is left when the shape is shrunk and grown again by
+half the width. A space is counted between facing edges of two different shapes, of which at least
+one side is wide, so a notch inside one shape is not counted. Two wide lines side by side are
+counted, although the kit's deck misses them because its separation check is shielded.
+
+| figure | meaning |
+|---|---|
+| `lu_b_nplus_areas`, `lu_b_ties` | N+ areas and substrate ties found |
+| `lu_b_worst_um` | largest distance from a point of N+ to the nearest tie |
+| `lu_b_worst_x_um`, `lu_b_worst_y_um` | place of that point |
+| `m1_e_space_um` and so on, one for each rule | smallest space under the rule, printed when the rule applies to a pair |
+| `m1_e_violations` and so on, one for each rule | violations of the rule |
+| `violations` | all violations |
+
+The layer numbers are those of the kit's KLayout DRC deck:
+
+| layer | GDS layer |
+|---|---|
+| Activ | 1/0 |
+| Cont | 6/0 |
+| nSD block | 7/21 |
+| pSD | 14/0 |
+| NWell | 31/0 |
+| PWell block | 46/21 |
+| Metal1 to Metal5 | 8/0, 10/0, 30/0, 50/0, 67/0 |
+| TopMetal2 | 134/0 |
+
 ## Layout of the repository
 
 | folder | contents |
@@ -106,9 +160,9 @@ SIGNOFF FAIL fails CI.
 | `spice/` | the analog top (`thedra_core`, `thedra_analog`) and the controller's co-simulation wrapper |
 | `rtl/` | the calibration controller |
 | `benches/` | the macro benches; `benches/blocks/` holds the block benches |
-| `scripts/` | measurement procedures, bench post-processing, symbol and array writers |
+| `scripts/` | measurement procedures, bench post-processing, symbol and array writers, the layout rule check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and of the controller; planted faults |
+| `tests/` | tests of the measurement code, the layout rule check and the controller; planted faults |
 | `doc/` | design review and design notes |
 
 ## Macro ports
