@@ -56,6 +56,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: rtl
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_crossings.tcl
+	tclsh tests/test_layout_rules.tcl
 	$(MAKE) ctrl_test
 
 test: all check
@@ -85,3 +86,9 @@ ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv
 .PHONY: crossings
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# latch-up and wide-metal spacing of the drawn sink block
+.PHONY: rules
+rules:
+	@test -f build/gds/sink.gds || { echo "make rules: build/gds/sink.gds does not exist; draw the sink block first"; exit 1; }
+	tclsh scripts/layout_rules.tcl build/gds/sink.gds
