@@ -4,8 +4,8 @@ XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HOME ?= /root
 
-.PHONY: all netlists schematics symbols clean
-all: netlists rtl
+.PHONY: all netlists schematics symbols clean layout
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,15 @@ xschem/ota_n.sch: xschem/ota_sch.tcl xschem/schematic.tcl
 # write a leaf cell's symbol from its ports
 xschem/%.sym: xschem/%.sch scripts/symbols.tcl
 	tclsh scripts/symbols.tcl $*
+
+# draw the sink in Magic: the GDS under build/gds and a picture in doc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/gds/sink.gds
+
+build/gds/sink.gds: layout/sink.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
 
 schematics: xschem/array.sch xschem/sink.sch xschem/ota_n.sch
 

@@ -485,131 +485,121 @@ C {lab_pin.sym} 2920 150 0 1 {name=l373 lab=trim5_4}
 C {lab_pin.sym} 2920 210 0 1 {name=l374 lab=VSS}
 C {lab_pin.sym} 2880 180 0 0 {name=l375 lab=IN}
 C {lab_pin.sym} 2920 180 0 1 {name=l376 lab=VSS}
-T {Wire loads, about 0.2 fF/um over 1 mm of routing} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW1 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l377 lab=IN}
-C {lab_pin.sym} 0 630 0 1 {name=l378 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=CW2 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 100 570 0 1 {name=l379 lab=D2}
-C {lab_pin.sym} 100 630 0 1 {name=l380 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 1 {name=l381 lab=D1}
-C {lab_pin.sym} 200 630 0 1 {name=l382 lab=VSS}
 T {Mirror OTA} 0 1600 0 0 0.4 0.4 {}
 T {Input pair} 0 1740 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=ota_MT l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l383 lab=VDD}
-C {lab_pin.sym} 20 1850 0 1 {name=l384 lab=ota_tail}
-C {lab_pin.sym} -20 1820 0 0 {name=l385 lab=VBP}
-C {lab_pin.sym} 20 1820 0 1 {name=l386 lab=VDD}
+C {lab_pin.sym} 20 1790 0 1 {name=l377 lab=VDD}
+C {lab_pin.sym} 20 1850 0 1 {name=l378 lab=ota_tail}
+C {lab_pin.sym} -20 1820 0 0 {name=l379 lab=VBP}
+C {lab_pin.sym} 20 1820 0 1 {name=l380 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1940 0 0 {name=ota_M1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1910 0 1 {name=l387 lab=ota_tail}
-C {lab_pin.sym} 20 1970 0 1 {name=l388 lab=ota_fa}
-C {lab_pin.sym} -20 1940 0 0 {name=l389 lab=D1}
-C {lab_pin.sym} 20 1940 0 1 {name=l390 lab=VDD}
+C {lab_pin.sym} 20 1910 0 1 {name=l381 lab=ota_tail}
+C {lab_pin.sym} 20 1970 0 1 {name=l382 lab=ota_fa}
+C {lab_pin.sym} -20 1940 0 0 {name=l383 lab=D1}
+C {lab_pin.sym} 20 1940 0 1 {name=l384 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1940 0 0 {name=ota_M2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1910 0 1 {name=l391 lab=ota_tail}
-C {lab_pin.sym} 220 1970 0 1 {name=l392 lab=ota_fb}
-C {lab_pin.sym} 180 1940 0 0 {name=l393 lab=D2}
-C {lab_pin.sym} 220 1940 0 1 {name=l394 lab=VDD}
+C {lab_pin.sym} 220 1910 0 1 {name=l385 lab=ota_tail}
+C {lab_pin.sym} 220 1970 0 1 {name=l386 lab=ota_fb}
+C {lab_pin.sym} 180 1940 0 0 {name=l387 lab=D2}
+C {lab_pin.sym} 220 1940 0 1 {name=l388 lab=VDD}
 T {Wide 10/1 um pair in weak inversion for gm, the mirror loop needs its UGB above 2 MHz} 0 2000 0 0 0.2 0.2 {}
 T {Folding branches, 1 uA each} 500 1740 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1820 0 0 {name=ota_M3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1790 0 1 {name=l395 lab=ota_fa}
-C {lab_pin.sym} 520 1850 0 1 {name=l396 lab=VSS}
-C {lab_pin.sym} 480 1820 0 0 {name=l397 lab=VBN}
-C {lab_pin.sym} 520 1820 0 1 {name=l398 lab=VSS}
+C {lab_pin.sym} 520 1790 0 1 {name=l389 lab=ota_fa}
+C {lab_pin.sym} 520 1850 0 1 {name=l390 lab=VSS}
+C {lab_pin.sym} 480 1820 0 0 {name=l391 lab=VBN}
+C {lab_pin.sym} 520 1820 0 1 {name=l392 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1820 0 0 {name=ota_M4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1790 0 1 {name=l399 lab=ota_fb}
-C {lab_pin.sym} 720 1850 0 1 {name=l400 lab=VSS}
-C {lab_pin.sym} 680 1820 0 0 {name=l401 lab=VBN}
-C {lab_pin.sym} 720 1820 0 1 {name=l402 lab=VSS}
+C {lab_pin.sym} 720 1790 0 1 {name=l393 lab=ota_fb}
+C {lab_pin.sym} 720 1850 0 1 {name=l394 lab=VSS}
+C {lab_pin.sym} 680 1820 0 0 {name=l395 lab=VBN}
+C {lab_pin.sym} 720 1820 0 1 {name=l396 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1940 0 0 {name=ota_M5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1910 0 1 {name=l403 lab=ota_na}
-C {lab_pin.sym} 520 1970 0 1 {name=l404 lab=ota_fa}
-C {lab_pin.sym} 480 1940 0 0 {name=l405 lab=ota_vcn}
-C {lab_pin.sym} 520 1940 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 520 1910 0 1 {name=l397 lab=ota_na}
+C {lab_pin.sym} 520 1970 0 1 {name=l398 lab=ota_fa}
+C {lab_pin.sym} 480 1940 0 0 {name=l399 lab=ota_vcn}
+C {lab_pin.sym} 520 1940 0 1 {name=l400 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1940 0 0 {name=ota_M6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1910 0 1 {name=l407 lab=CASG_D}
-C {lab_pin.sym} 720 1970 0 1 {name=l408 lab=ota_fb}
-C {lab_pin.sym} 680 1940 0 0 {name=l409 lab=ota_vcn}
-C {lab_pin.sym} 720 1940 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 720 1910 0 1 {name=l401 lab=CASG_D}
+C {lab_pin.sym} 720 1970 0 1 {name=l402 lab=ota_fb}
+C {lab_pin.sym} 680 1940 0 0 {name=l403 lab=ota_vcn}
+C {lab_pin.sym} 720 1940 0 1 {name=l404 lab=VSS}
 T {Cascoded mirror load} 1000 1740 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1820 0 0 {name=ota_M7 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1790 0 1 {name=l411 lab=ota_sa}
-C {lab_pin.sym} 1020 1850 0 1 {name=l412 lab=ota_na}
-C {lab_pin.sym} 980 1820 0 0 {name=l413 lab=ota_vcp}
-C {lab_pin.sym} 1020 1820 0 1 {name=l414 lab=VDD}
+C {lab_pin.sym} 1020 1790 0 1 {name=l405 lab=ota_sa}
+C {lab_pin.sym} 1020 1850 0 1 {name=l406 lab=ota_na}
+C {lab_pin.sym} 980 1820 0 0 {name=l407 lab=ota_vcp}
+C {lab_pin.sym} 1020 1820 0 1 {name=l408 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1820 0 0 {name=ota_M8 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1790 0 1 {name=l415 lab=ota_sb}
-C {lab_pin.sym} 1220 1850 0 1 {name=l416 lab=CASG_D}
-C {lab_pin.sym} 1180 1820 0 0 {name=l417 lab=ota_vcp}
-C {lab_pin.sym} 1220 1820 0 1 {name=l418 lab=VDD}
+C {lab_pin.sym} 1220 1790 0 1 {name=l409 lab=ota_sb}
+C {lab_pin.sym} 1220 1850 0 1 {name=l410 lab=CASG_D}
+C {lab_pin.sym} 1180 1820 0 0 {name=l411 lab=ota_vcp}
+C {lab_pin.sym} 1220 1820 0 1 {name=l412 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1940 0 0 {name=ota_M9 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1910 0 1 {name=l419 lab=VDD}
-C {lab_pin.sym} 1020 1970 0 1 {name=l420 lab=ota_sa}
-C {lab_pin.sym} 980 1940 0 0 {name=l421 lab=ota_na}
-C {lab_pin.sym} 1020 1940 0 1 {name=l422 lab=VDD}
+C {lab_pin.sym} 1020 1910 0 1 {name=l413 lab=VDD}
+C {lab_pin.sym} 1020 1970 0 1 {name=l414 lab=ota_sa}
+C {lab_pin.sym} 980 1940 0 0 {name=l415 lab=ota_na}
+C {lab_pin.sym} 1020 1940 0 1 {name=l416 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1940 0 0 {name=ota_M10 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1910 0 1 {name=l423 lab=VDD}
-C {lab_pin.sym} 1220 1970 0 1 {name=l424 lab=ota_sb}
-C {lab_pin.sym} 1180 1940 0 0 {name=l425 lab=ota_na}
-C {lab_pin.sym} 1220 1940 0 1 {name=l426 lab=VDD}
+C {lab_pin.sym} 1220 1910 0 1 {name=l417 lab=VDD}
+C {lab_pin.sym} 1220 1970 0 1 {name=l418 lab=ota_sb}
+C {lab_pin.sym} 1180 1940 0 0 {name=l419 lab=ota_na}
+C {lab_pin.sym} 1220 1940 0 1 {name=l420 lab=VDD}
 T {Mirror devices 2/4 um at 0.5 uA keep their drains 0.2 V from the rail under the cascodes} 1000 2000 0 0 0.2 0.2 {}
 T {Cascode biases} 0 2140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=ota_M11 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l427 lab=VDD}
-C {lab_pin.sym} 20 2230 0 1 {name=l428 lab=ota_vcn}
-C {lab_pin.sym} -20 2200 0 0 {name=l429 lab=VBP}
-C {lab_pin.sym} 20 2200 0 1 {name=l430 lab=VDD}
+C {lab_pin.sym} 20 2170 0 1 {name=l421 lab=VDD}
+C {lab_pin.sym} 20 2230 0 1 {name=l422 lab=ota_vcn}
+C {lab_pin.sym} -20 2200 0 0 {name=l423 lab=VBP}
+C {lab_pin.sym} 20 2200 0 1 {name=l424 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2300 0 0 {name=ota_M12 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2270 0 1 {name=l431 lab=ota_vcn}
-C {lab_pin.sym} 20 2330 0 1 {name=l432 lab=ota_n0}
-C {lab_pin.sym} -20 2300 0 0 {name=l433 lab=ota_vcn}
-C {lab_pin.sym} 20 2300 0 1 {name=l434 lab=VSS}
+C {lab_pin.sym} 20 2270 0 1 {name=l425 lab=ota_vcn}
+C {lab_pin.sym} 20 2330 0 1 {name=l426 lab=ota_n0}
+C {lab_pin.sym} -20 2300 0 0 {name=l427 lab=ota_vcn}
+C {lab_pin.sym} 20 2300 0 1 {name=l428 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2380 0 0 {name=ota_M13 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2350 0 1 {name=l435 lab=ota_n0}
-C {lab_pin.sym} 20 2410 0 1 {name=l436 lab=ota_n1}
-C {lab_pin.sym} -20 2380 0 0 {name=l437 lab=ota_vcn}
-C {lab_pin.sym} 20 2380 0 1 {name=l438 lab=VSS}
+C {lab_pin.sym} 20 2350 0 1 {name=l429 lab=ota_n0}
+C {lab_pin.sym} 20 2410 0 1 {name=l430 lab=ota_n1}
+C {lab_pin.sym} -20 2380 0 0 {name=l431 lab=ota_vcn}
+C {lab_pin.sym} 20 2380 0 1 {name=l432 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=ota_M14 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 1 {name=l439 lab=ota_n1}
-C {lab_pin.sym} 20 2490 0 1 {name=l440 lab=ota_n2}
-C {lab_pin.sym} -20 2460 0 0 {name=l441 lab=ota_vcn}
-C {lab_pin.sym} 20 2460 0 1 {name=l442 lab=VSS}
+C {lab_pin.sym} 20 2430 0 1 {name=l433 lab=ota_n1}
+C {lab_pin.sym} 20 2490 0 1 {name=l434 lab=ota_n2}
+C {lab_pin.sym} -20 2460 0 0 {name=l435 lab=ota_vcn}
+C {lab_pin.sym} 20 2460 0 1 {name=l436 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2540 0 0 {name=ota_M15 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2510 0 1 {name=l443 lab=ota_n2}
-C {lab_pin.sym} 20 2570 0 1 {name=l444 lab=VSS}
-C {lab_pin.sym} -20 2540 0 0 {name=l445 lab=ota_vcn}
-C {lab_pin.sym} 20 2540 0 1 {name=l446 lab=VSS}
+C {lab_pin.sym} 20 2510 0 1 {name=l437 lab=ota_n2}
+C {lab_pin.sym} 20 2570 0 1 {name=l438 lab=VSS}
+C {lab_pin.sym} -20 2540 0 0 {name=l439 lab=ota_vcn}
+C {lab_pin.sym} 20 2540 0 1 {name=l440 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2200 0 0 {name=ota_M16 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2170 0 1 {name=l447 lab=ota_vcp}
-C {lab_pin.sym} 420 2230 0 1 {name=l448 lab=VSS}
-C {lab_pin.sym} 380 2200 0 0 {name=l449 lab=VBN}
-C {lab_pin.sym} 420 2200 0 1 {name=l450 lab=VSS}
+C {lab_pin.sym} 420 2170 0 1 {name=l441 lab=ota_vcp}
+C {lab_pin.sym} 420 2230 0 1 {name=l442 lab=VSS}
+C {lab_pin.sym} 380 2200 0 0 {name=l443 lab=VBN}
+C {lab_pin.sym} 420 2200 0 1 {name=l444 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2300 0 0 {name=ota_M17 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2270 0 1 {name=l451 lab=ota_p0}
-C {lab_pin.sym} 420 2330 0 1 {name=l452 lab=ota_vcp}
-C {lab_pin.sym} 380 2300 0 0 {name=l453 lab=ota_vcp}
-C {lab_pin.sym} 420 2300 0 1 {name=l454 lab=VDD}
+C {lab_pin.sym} 420 2270 0 1 {name=l445 lab=ota_p0}
+C {lab_pin.sym} 420 2330 0 1 {name=l446 lab=ota_vcp}
+C {lab_pin.sym} 380 2300 0 0 {name=l447 lab=ota_vcp}
+C {lab_pin.sym} 420 2300 0 1 {name=l448 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2380 0 0 {name=ota_M18 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2350 0 1 {name=l455 lab=ota_p1}
-C {lab_pin.sym} 420 2410 0 1 {name=l456 lab=ota_p0}
-C {lab_pin.sym} 380 2380 0 0 {name=l457 lab=ota_vcp}
-C {lab_pin.sym} 420 2380 0 1 {name=l458 lab=VDD}
+C {lab_pin.sym} 420 2350 0 1 {name=l449 lab=ota_p1}
+C {lab_pin.sym} 420 2410 0 1 {name=l450 lab=ota_p0}
+C {lab_pin.sym} 380 2380 0 0 {name=l451 lab=ota_vcp}
+C {lab_pin.sym} 420 2380 0 1 {name=l452 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2460 0 0 {name=ota_M19 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2430 0 1 {name=l459 lab=ota_p2}
-C {lab_pin.sym} 420 2490 0 1 {name=l460 lab=ota_p1}
-C {lab_pin.sym} 380 2460 0 0 {name=l461 lab=ota_vcp}
-C {lab_pin.sym} 420 2460 0 1 {name=l462 lab=VDD}
+C {lab_pin.sym} 420 2430 0 1 {name=l453 lab=ota_p2}
+C {lab_pin.sym} 420 2490 0 1 {name=l454 lab=ota_p1}
+C {lab_pin.sym} 380 2460 0 0 {name=l455 lab=ota_vcp}
+C {lab_pin.sym} 420 2460 0 1 {name=l456 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2540 0 0 {name=ota_M20 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2510 0 1 {name=l463 lab=VDD}
-C {lab_pin.sym} 420 2570 0 1 {name=l464 lab=ota_p2}
-C {lab_pin.sym} 380 2540 0 0 {name=l465 lab=ota_vcp}
-C {lab_pin.sym} 420 2540 0 1 {name=l466 lab=VDD}
+C {lab_pin.sym} 420 2510 0 1 {name=l457 lab=VDD}
+C {lab_pin.sym} 420 2570 0 1 {name=l458 lab=ota_p2}
+C {lab_pin.sym} 380 2540 0 0 {name=l459 lab=ota_vcp}
+C {lab_pin.sym} 420 2540 0 1 {name=l460 lab=VDD}
 T {Four 2/2 um diodes in series at 1 uA give a cascode bias about 0.15 V beyond one gate-source voltage} 0 2660 0 0 0.2 0.2 {}
 T {Compensation} 800 2140 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 800 2240 0 0 {name=ota_C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 2210 0 1 {name=l467 lab=CASG_D}
-C {lab_pin.sym} 800 2270 0 1 {name=l468 lab=VSS}
+C {lab_pin.sym} 800 2210 0 1 {name=l461 lab=CASG_D}
+C {lab_pin.sym} 800 2270 0 1 {name=l462 lab=VSS}
 T {Output capacitor sets the mirror loop UGB near 3.5 MHz} 860 2220 0 0 0.2 0.2 {}

@@ -70,13 +70,6 @@ foreach {bit fingers devices} {0 1 24 1 1 12 2 1 6 3 2 6 4 4 6 5 8 6} {
     }
 }
 
-# Estimated wire loads
-note 0 500 "Wire loads, about 0.2 fF/um over 1 mm of routing" 0.2
-wire_load CW1 0 600 IN 200f
-wire_load CW2 100 600 D2 200f
-wire_load CW3 200 600 D1 50f
-
-
 # Cascode loop amplifier, holding D2 at D1
 note 0 1600 "Mirror OTA" 0.4
 ota p ota_ 0 2200 {VDD VDD VSS VSS VBN VBN VBP VBP INP D1 INN D2 OUT CASG_D}

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Nodesets for the trim sweep bench
 
-# Usage: loop_mirror_nodesets.tcl TT_NODES SS_COLD_NODES FF_HOT_NODES > loop_mirror_nodesets.spice
-# Each input is the wrnodev file that loop_mirror.sp writes at trim code 32 in its run folder.
+# Usage: loop_mirror_nodesets.tcl TT_NODES SS_COLD_NODES FF_HOT_NODES [BENCH] > BENCH_nodesets.spice
+# Each input is the wrnodev file that loop_mirror.sp (or sink_gain.sp) writes at trim code 32
+# in its run folder.
 
 # Read one wrnodev file into a dict of node voltages
 proc read_nodes {path} {
@@ -20,21 +21,24 @@ proc read_nodes {path} {
     return $nodes
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: loop_mirror_nodesets.tcl TT SS_COLD FF_HOT"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: loop_mirror_nodesets.tcl TT SS_COLD FF_HOT \[BENCH\]"
     exit 1
 }
-lassign [lmap path $argv {read_nodes $path}] typical slow fast
+set bench [expr {[llength $argv] == 4 ? [lindex $argv 3] : "loop_mirror"}]
+lassign [lmap path [lrange $argv 0 2] {read_nodes $path}] typical slow fast
 puts stderr "loop_mirror_nodesets: [dict size $typical] nodes at tt"
 
-puts "* Nodesets of the trim sweep bench at trim code 32"
+puts "* Nodesets of the $bench bench at trim code 32"
 puts "* Written by benches/blocks/loop_mirror_nodesets.tcl from the tt, ss_cold and ff_hot operating points."
 puts "* Each node is a quadratic in vdd through the three corners (3.0, 3.3 and 3.6 V)."
 
 # Skip the supply, device-internal nodes and the trim segments' switched top nodes, which move
-# by about 2 V with the code
+# by about 2 V with the code. An extracted netlist numbers its devices afresh (x62.1), so their
+# inner nodes are skipped too.
 dict for {node value} $typical {
-    if {$node eq "vdd" || [string match *#* $node] || [regexp {^xsink\.trim[0-5]$} $node]} {
+    if {$node eq "vdd" || [string match *#* $node] || [regexp {^xsink\.trim[0-5]$} $node]
+        || [regexp {(^|\.)x[0-9]+\.} $node]} {
         continue
     }
     if {![dict exists $slow $node] || ![dict exists $fast $node]} {
