@@ -49,6 +49,8 @@ set names [lsort [dict keys $data(tt,512)]]
 set lines {}
 foreach node $names {
     if {$node in $sources} continue
+    # Skip the inner nodes of the drawn sink's devices, which its extracted netlist numbers afresh
+    if {[regexp {xsink\.x[^.]*\.} $node]} continue
     foreach state $states {
         set values {}
         foreach corner $corners {

@@ -226,4 +226,3 @@
 .nodeset v(xsink.ota_p0)={3.1098+0.9065*(vdd-3.3)-0.0612*(vdd-3.3)**2}
 .nodeset v(xsink.ota_p1)={3.1902+0.9468*(vdd-3.3)-0.0345*(vdd-3.3)**2}
 .nodeset v(xsink.ota_p2)={3.2502+0.9761*(vdd-3.3)-0.0154*(vdd-3.3)**2}
-.nodeset v(xsink.xota_c1.1)={1.3957-0.0408*(vdd-3.3)+0.1459*(vdd-3.3)**2}

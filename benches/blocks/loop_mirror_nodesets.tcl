@@ -34,11 +34,11 @@ puts "* Written by benches/blocks/loop_mirror_nodesets.tcl from the tt, ss_cold 
 puts "* Each node is a quadratic in vdd through the three corners (3.0, 3.3 and 3.6 V)."
 
 # Skip the supply, device-internal nodes and the trim segments' switched top nodes, which move
-# by about 2 V with the code. An extracted netlist numbers its devices afresh (x62.1), so their
-# inner nodes are skipped too.
+# by about 2 V with the code. The drawn sink's extracted netlist numbers its devices afresh, so
+# their inner nodes (xsink.xota_c1.1) are skipped too.
 dict for {node value} $typical {
     if {$node eq "vdd" || [string match *#* $node] || [regexp {^xsink\.trim[0-5]$} $node]
-        || [regexp {(^|\.)x[0-9]+\.} $node]} {
+        || [regexp {^xsink\.x[^.]*\.} $node]} {
         continue
     }
     if {![dict exists $slow $node] || ![dict exists $fast $node]} {
