@@ -288,3 +288,14 @@ Operating points and transients too slow for the sign-off
    supply and the state. The psrr, gateline and stability benches converge directly at the
    three corners (``signoff sim signoff/thedra.toml stability`` in 19 s for all three corners,
    no gmin stepping in any log). The file must be written again after a circuit change.
+
+Nodesets on the extracted sink
+   Once the sink was simulated from its layout, the macro benches and the trim sweep stopped
+   while reading the deck, with a nodeset syntax error on ``xsink.xota_c1.1``. That node lies
+   inside the MIM subcircuit of the schematic, and the extracted netlist numbers its devices
+   afresh (the capacitor becomes ``x62``), so the node no longer exists and ngspice refuses the
+   line. Both nodeset writers now skip the inner nodes of the sink's devices, and the line is
+   gone from ``benches/nodesets.spice`` and ``benches/blocks/loop_mirror_nodesets.spice``. The
+   sink's own gain bench first had an ammeter between its ideal input current and IN. The
+   nodeset on the node between them has no matrix element under KLU and aborted the operating
+   point, so the ammeter was dropped, because the ideal source already gives the input current.

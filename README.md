@@ -34,7 +34,7 @@ code 0 to VREF + 1.022 V at code 1023, into 10 pF. The analog supply is 3.0 to 3
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet and the model is not built),
+The figures below come from the schematics (before the sink was drawn; the model is not built),
 from one CI run (`signoff run signoff/thedra.toml`, on a clean clone) on 2026-12-24, on the
 circuit and settings of this commit. Rows with five samples give the range over the five fixed mismatch seeds.
 At `settle` and `end_linearity` the two figures are at -40 C and 125 C.
@@ -65,9 +65,8 @@ without mismatch; rejection at codes 0 and 1023 24.3 and 24.6 dB. VGP settles 5.
 ramp at ss_cold and 5.00 us at ff_hot. The trim sweep (`signoff sim signoff/thedra.toml
 mirror_trim --corner ff_hot`, a bench that no row holds) gives M(32) = 512.19 units and trim
 steps of 0.2515 to 0.2543 LSB. Still open, and listed in `signoff/pending`: the real-number model and its rows
-(`inl_model`, `agreement`), the controller's own bench and its OpenROAD flow, the layout of the
-mirror with the extracted full-scale run, the start-up row at tt, the datasheet and the crossing
-runs.
+(`inl_model`, `agreement`), the controller's own bench and its OpenROAD flow, the full-scale run
+with the extracted mirror, the start-up row at tt, the datasheet and the crossing runs.
 
 Stability at ss_cold: the bench's operating points take far longer at -40 C than at tt (3
 minutes at tt; over 18 minutes at ss_cold in this run, where it was still running when this
@@ -98,11 +97,38 @@ To run what CI runs, the project's own tests and then every sign-off configurati
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints;
 SIGNOFF FAIL fails CI.
 
+## Sink layout
+
+The sink (mirror, trim segments, cascodes, MSB steering and the mirror OTA) is drawn by
+`layout/sink.tcl` in Magic, which writes `build/gds/sink.gds` (`make layout`) and the picture
+`doc/sink_layout.png`. M1 and M2 are single 9 um fingers in four rows of five, placed as a
+checkerboard that is point symmetric about the array centre, with a dummy finger at each row end.
+Each trim stack is split in two halves, the first above and the second below the mirror rows,
+each centred on the array axis. Every row of devices has its own channel of Metal2 tracks, and
+the nets that join rows run on Metal3 trunks at the right, where the ports are labelled at the
+top edge. A substrate tie runs across the cell beside every row.
+
+`signoff run signoff/sink.toml` judges the drawn cell on its own.
+
+| item | result |
+|---|---|
+| cell | 113.5 um x 250.3 um, 28,575 um2 |
+| DRC (kit deck) | no violation |
+| LVS | 110 devices and 24 ports match |
+| extracted wiring capacitance | 1650 fF (IN 643, D2 148, D1 137) |
+| M(trim 32), units, row `sink_gain` | 512.02 (tt), 511.96 (ss_cold), 512.14 (ff_hot), limit 512 ± 0.5 |
+| trim steps, LSB | 0.2470 to 0.2502 (tt), 0.2455 to 0.2493 (ss_cold), 0.2505 to 0.2531 (ff_hot) |
+
+The macro benches simulate the extracted sink. With it the mirror loop (`mirror_trim` at tt)
+has a UGB of 3.12 MHz and 70.8 deg of margin, against 3.73 MHz and 77.2 deg on the schematic,
+and the calibration at tt ends at trim code 32 with a carry DNL of -0.113 LSB.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with their symbols |
+| `layout/` | the Magic script that draws the sink |
 | `spice/` | the analog top (`thedra_core`, `thedra_analog`) and the controller's co-simulation wrapper |
 | `rtl/` | the calibration controller |
 | `benches/` | the macro benches; `benches/blocks/` holds the block benches |
