@@ -315,20 +315,33 @@ foreach x [list [expr {$left - 1.0}] [expr {$tap_right - $tap_width}]] {
     rect m1 [expr {$x + 0.12}] [expr {$bottom + 0.05}] [expr {$x + 0.48}] [expr {$top - 0.05}]
 }
 
-# Draw the OTA's PMOS row in one N-well with its own tie to VDD
+# Draw the OTA's PMOS row in one N-well inside a ring of N-well ties to VDD
 puts "sink.tcl: N-well"
+proc well_tie {x1 y1 x2 y2} {
+    rect hvnsd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect hvnsc [expr {$x1 + 0.12}] [expr {$y1 + 0.22}] [expr {$x2 - 0.12}] [expr {$y2 - 0.22}]
+        rect m1 [expr {$x1 + 0.05}] [expr {$y1 + 0.12}] [expr {$x2 - 0.05}] [expr {$y2 - 0.12}]
+    } else {
+        rect hvnsc [expr {$x1 + 0.22}] [expr {$y1 + 0.12}] [expr {$x2 - 0.22}] [expr {$y2 - 0.12}]
+        rect m1 [expr {$x1 + 0.12}] [expr {$y1 + 0.05}] [expr {$x2 - 0.12}] [expr {$y2 - 0.05}]
+    }
+}
 set well_bottom [expr {$y + 1.0}]
-set y [expr {$well_bottom + 1.0}]
-rect hvnsd [expr {$left - 0.2}] $y [expr {$tap_right - 0.8}] [expr {$y + $tap_width}]
-rect hvnsc [expr {$left - 0.08}] [expr {$y + 0.22}] [expr {$tap_right - 0.92}] [expr {$y + 0.38}]
-rect m1 [expr {$left - 0.15}] [expr {$y + 0.12}] [expr {$tap_right - 0.85}] [expr {$y + 0.48}]
+set ring_bottom [expr {$well_bottom + 1.0}]
+set ring_left [expr {$left - 0.2}]
+set ring_right [expr {$tap_right - 0.8}]
+well_tie $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $tap_width}]
 set x [trunk_x VDD]
-via m1 via1 m2 $x [expr {$y + 0.3}]
-via m2 via2 m3 $x [expr {$y + 0.3}]
-dict lappend trunk_ys VDD [expr {$y + 0.3}]
-set y [expr {$y + $tap_width + $tap_gap}]
-set y [row ota_pmos $y 1 0 $pmos_row]
-rect nwell [expr {$left - 1.0}] $well_bottom $tap_right [expr {$y + 0.5}]
+via m1 via1 m2 $x [expr {$ring_bottom + 0.3}]
+via m2 via2 m3 $x [expr {$ring_bottom + 0.3}]
+dict lappend trunk_ys VDD [expr {$ring_bottom + 0.3}]
+set y [row ota_pmos [expr {$ring_bottom + $tap_width + $tap_gap}] 1 0 $pmos_row]
+set ring_top [expr {$y + 0.6}]
+well_tie $ring_left $ring_top $ring_right [expr {$ring_top + $tap_width}]
+well_tie $ring_left $ring_bottom [expr {$ring_left + $tap_width}] [expr {$ring_top + $tap_width}]
+well_tie [expr {$ring_right - $tap_width}] $ring_bottom $ring_right [expr {$ring_top + $tap_width}]
+rect nwell [expr {$left - 1.0}] $well_bottom $tap_right [expr {$ring_top + $tap_width + 1.0}]
 
 # Place the OTA's output capacitor over the bias rows, bottom plate on VSS
 puts "sink.tcl: output capacitor"

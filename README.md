@@ -106,16 +106,17 @@ checkerboard that is point symmetric about the array centre, with a dummy finger
 Each trim stack is split in two halves, the first above and the second below the mirror rows,
 each centred on the array axis. Every row of devices has its own channel of Metal2 tracks, and
 the nets that join rows run on Metal3 trunks at the right, where the ports are labelled at the
-top edge. A substrate tie runs across the cell beside every row.
+top edge. A substrate tie runs across the cell beside every row, and the ties join into a ring.
+The OTA's PMOS row sits in one N-well inside a ring of well ties.
 
 `signoff run signoff/sink.toml` judges the drawn cell on its own.
 
 | item | result |
 |---|---|
-| cell | 113.5 um x 250.3 um, 28,575 um2 |
+| cell | 114.0 um x 252.3 um, 28,769 um2 |
 | DRC (kit deck) | no violation |
 | LVS | 110 devices and 24 ports match |
-| extracted wiring capacitance | 1650 fF (IN 643, D2 148, D1 137) |
+| extracted wiring capacitance | 1654 fF (IN 643, D2 148, D1 137) |
 | M(trim 32), units, row `sink_gain` | 512.02 (tt), 511.96 (ss_cold), 512.14 (ff_hot), limit 512 ± 0.5 |
 | trim steps, LSB | 0.2470 to 0.2502 (tt), 0.2455 to 0.2493 (ss_cold), 0.2505 to 0.2531 (ff_hot) |
 
