@@ -167,7 +167,7 @@ proc row {name y direction centred items} {
         }
     }
 
-    # Fail on a net that reaches the row but no other terminal
+    # Refuse a gate whose net got no track
     foreach terminal $::terminals {
         lassign $terminal tx tnet start kind
         if {$tnet ni $nets && $kind eq "gate"} { error "gate net $tnet has no track in row $name" }
