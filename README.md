@@ -35,7 +35,7 @@ code 0 to VREF + 1.022 V at code 1023, into 10 pF. The analog supply is 3.0 to 3
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet and the model is not built),
+The figures below come from the schematics (before the sink was drawn; the model is not built),
 from one CI run (`signoff run signoff/thedra.toml`, on a clean clone) on 2026-12-24, on the
 circuit and settings of this commit. Rows with five samples give the range over the five fixed mismatch seeds.
 At `settle` and `end_linearity` the two figures are at -40 C and 125 C.
@@ -108,6 +108,32 @@ and write `doc/crossings.rst` again:
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints;
 SIGNOFF FAIL fails CI.
 
+## Sink layout
+
+The sink (mirror, trim segments, cascodes, MSB steering and the mirror OTA) is drawn by
+`layout/sink.tcl` in Magic, which writes `build/gds/sink.gds` (`make layout`) and the picture
+`doc/sink_layout.png`. M1 and M2 are single 9 um fingers in four rows of five, placed as a
+checkerboard that is point symmetric about the array centre, with a dummy finger at each row end.
+Each trim stack is split in two halves, the first above and the second below the mirror rows,
+each centred on the array axis. Every row of devices has its own channel of Metal2 tracks, and
+the nets that join rows run on Metal3 trunks at the right, where the ports are labelled at the
+top edge. A substrate tie runs across the cell beside every row, and the ties join into a ring.
+The OTA's PMOS row sits in one N-well inside a ring of well ties.
+
+`signoff run signoff/sink.toml` judges the drawn cell on its own.
+
+| item | result |
+|---|---|
+| cell | 114.0 um x 252.3 um, 28,769 um2 |
+| DRC (kit deck) | no violation |
+| LVS | 110 devices and 24 ports match |
+| extracted wiring capacitance | 1654 fF (IN 643, D2 148, D1 137) |
+| M(trim 32), units, row `sink_gain` | 512.02 (tt), 511.96 (ss_cold), 512.14 (ff_hot), limit 512 ± 0.5 |
+| trim steps, LSB | 0.2470 to 0.2502 (tt), 0.2455 to 0.2493 (ss_cold), 0.2505 to 0.2531 (ff_hot) |
+
+The macro benches simulate the extracted sink. With it the mirror loop (`mirror_trim` at tt)
+has a UGB of 3.12 MHz and 70.8 deg of margin, against 3.73 MHz and 77.2 deg on the schematic.
+
 ## Layout rules
 
 Two of the kit's rules are measured on the drawn layout by `scripts/layout_rules.tcl`, in addition
@@ -167,6 +193,7 @@ The layer numbers are those of the kit's KLayout DRC deck:
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with their symbols, and the scripts that write the array, sink and OTA schematics |
+| `layout/` | the Magic script that draws the sink |
 | `spice/` | the analog top (`thedra_core`, `thedra_analog`) and the controller's co-simulation wrapper |
 | `rtl/` | the calibration controller |
 | `benches/` | the macro benches; `benches/blocks/` holds the block benches |
