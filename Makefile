@@ -68,7 +68,7 @@ check: rtl
 	tclsh tests/test_layout_rules.tcl
 	$(MAKE) ctrl_test
 
-test: all check
+test: all check rules
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # whole macro at typical, nominal devices: calibration, then a full-scale step

@@ -95,7 +95,7 @@ To run the whole macro at typical (calibration, then a full-scale step) and prin
 
     make sim
 
-To run what CI runs, the project's own tests and then every sign-off configuration:
+To run what CI runs, the project's own tests, the layout rule check on the drawn sink, and then every sign-off configuration:
 
     make test
 
