@@ -156,13 +156,13 @@ Bench ``mirror_trim``
      - \-
      - 0.22316
      - 0.11263
-     - 0.14159
-     - 0.20658
+     - 0.14144
+     - 0.20642
      - 0.13288
-     - 0.16807
+     - 0.16792
      - 0.14028
-     - 0.17863
-     - 0.4424
+     - 0.17847
+     - 0.44222
      - 0.11263
      - no row
    * - ``casg_v``
@@ -206,42 +206,42 @@ Bench ``mirror_trim``
      - no row
    * - ``ugb``
      - \-
-     - 3.7292e+06
-     - 4.0332e+06
-     - 2.6577e+06
-     - 3.2692e+06
-     - 4.4821e+06
-     - 2.956e+06
-     - 4.4314e+06
-     - 2.9228e+06
-     - 2.7915e+06
-     - 4.7749e+06
+     - 3.1187e+06
+     - 3.3968e+06
+     - 2.2541e+06
+     - 2.7135e+06
+     - 3.7365e+06
+     - 2.4812e+06
+     - 3.6958e+06
+     - 2.4548e+06
+     - 2.3725e+06
+     - 3.9216e+06
      - no row
    * - ``pm_mirror_deg``
      - \-
-     - 76.598
-     - 77.011
-     - 78.543
-     - 76.166
-     - 75.649
-     - 77.312
-     - 75.94
-     - 77.568
-     - 78.002
-     - 74.935
+     - 70.797
+     - 71.198
+     - 72.872
+     - 70.401
+     - 69.855
+     - 71.612
+     - 70.084
+     - 71.809
+     - 72.467
+     - 68.912
      - no row
    * - ``ugb_mhz``
      - \-
-     - 3.7292
-     - 4.0332
-     - 2.6577
-     - 3.2692
-     - 4.4821
-     - 2.956
-     - 4.4314
-     - 2.9228
-     - 2.7915
-     - 4.7749
+     - 3.1187
+     - 3.3967
+     - 2.2541
+     - 2.7135
+     - 3.7365
+     - 2.4812
+     - 3.6959
+     - 2.4548
+     - 2.3725
+     - 3.9216
      - no row
    * - ``m_units_0``
      - \-
@@ -417,40 +417,40 @@ Bench ``gateline``
      - verdict
    * - ``pm_bias_deg`` (``pm_bias``)
      - at least 45 deg
-     - 60.765
-     - 63.089
-     - 63.512
-     - 58.054
-     - 60.158
-     - 60.609
-     - 60.831
-     - 61.273
-     - 62.182
-     - 58.99
+     - 60.76
+     - 63.084
+     - 63.507
+     - 58.049
+     - 60.153
+     - 60.604
+     - 60.826
+     - 61.268
+     - 62.177
+     - 58.984
      - met
    * - ``pm_vgp_zero_deg``
      - \-
-     - 60.765
-     - 63.089
-     - 63.512
-     - 58.054
-     - 60.158
-     - 60.609
-     - 60.831
-     - 61.273
-     - 62.182
-     - 58.99
+     - 60.76
+     - 63.084
+     - 63.507
+     - 58.049
+     - 60.153
+     - 60.604
+     - 60.826
+     - 61.268
+     - 62.177
+     - 58.984
      - no row
    * - ``ugf_vgp_zero_khz``
      - \-
-     - 170.64
-     - 180.23
+     - 170.63
+     - 180.22
      - 126.67
-     - 154.29
-     - 200.34
+     - 154.28
+     - 200.33
      - 140.66
      - 196.92
-     - 138.35
+     - 138.34
      - 131.21
      - 212.47
      - no row
@@ -870,46 +870,46 @@ Bench ``psrr``
      - verdict
    * - ``psrr_db`` (``psrr``)
      - at least 40 dB
-     - 53.865
-     - 53.604
-     - 51.384
-     - 53.531
-     - 54.728
-     - 52.426
-     - 54.555
-     - 52.287
-     - 51.113
-     - 56.08
+     - 53.123
+     - 52.891
+     - 50.572
+     - 52.733
+     - 54.003
+     - 51.599
+     - 53.871
+     - 51.498
+     - 50.357
+     - 55.329
      - met
    * - ``psrr_code0_db`` (``psrr_code0``)
      - at least 40 dB
-     - 21.845
-     - 20.782
-     - 20.509
-     - 22.516
-     - 21.845
-     - 21.381
-     - 21.904
-     - 21.485
-     - 20.553
-     - 23.109
+     - 20.764
+     - 19.755
+     - 19.473
+     - 21.412
+     - 20.784
+     - 20.314
+     - 20.839
+     - 20.413
+     - 19.501
+     - 22.002
      - missed at every corner, pending
    * - ``psrr_code1023_db`` (``psrr_code1023``)
      - at least 40 dB
-     - 21.942
-     - 20.871
-     - 20.592
-     - 22.618
-     - 21.941
-     - 21.473
-     - 22.006
-     - 21.58
-     - 20.635
-     - 23.209
+     - 20.868
+     - 19.854
+     - 19.564
+     - 21.517
+     - 20.887
+     - 20.413
+     - 20.947
+     - 20.515
+     - 19.589
+     - 22.111
      - missed at every corner, pending
 
 Missed rows and failed runs
 ---------------------------
 
-* ``psrr_code0`` (at least 40 dB) is missed at every corner, pending. The worst value is 20.509 dB at ``ss_hot``.
-* ``psrr_code1023`` (at least 40 dB) is missed at every corner, pending. The worst value is 20.592 dB at ``ss_hot``.
+* ``psrr_code0`` (at least 40 dB) is missed at every corner, pending. The worst value is 19.473 dB at ``ss_hot``.
+* ``psrr_code1023`` (at least 40 dB) is missed at every corner, pending. The worst value is 19.564 dB at ``ss_hot``.
