@@ -66,6 +66,7 @@ check: rtl
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_crossings.tcl
 	tclsh tests/test_layout_rules.tcl
+	tclsh tests/test_ctrl_flow.tcl
 	$(MAKE) ctrl_test
 
 test: all check rules
@@ -90,6 +91,11 @@ ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s tb_reset -o build/rtl/tb_reset.vvp $^
 	vvp -n build/rtl/tb_reset.vvp
+
+# controller through the stock OpenROAD flow, then timed at the slow and fast corners
+.PHONY: ctrl_flow
+ctrl_flow:
+	tclsh flow/ctrl_flow.tcl
 
 # shortest block benches at the crossing corners, outside CI; writes doc/crossings.rst
 .PHONY: crossings
