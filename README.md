@@ -66,7 +66,7 @@ without mismatch; rejection at codes 0 and 1023 24.3 and 24.6 dB. VGP settles 5.
 ramp at ss_cold and 5.00 us at ff_hot. The trim sweep (`signoff sim signoff/thedra.toml
 mirror_trim --corner ff_hot`, a bench that no row holds) gives M(32) = 512.19 units and trim
 steps of 0.2515 to 0.2543 LSB. Still open, and listed in `signoff/pending`: the real-number model and its rows
-(`inl_model`, `agreement`), the controller's own bench and its OpenROAD flow, the layout of the
+(`inl_model`, `agreement`), the controller's own bench, the layout of the
 mirror with the extracted full-scale run, the start-up row at tt and the datasheet.
 
 The shortest bench of each block was also run at nine crossings of process, supply, temperature
@@ -89,7 +89,9 @@ they do not. The CI run takes about an hour, against the specification's aim of 
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with XSPICE and its Icarus
 co-simulation library, xschem, Icarus Verilog, Tcl 8.6, and `signoff`, the project's sign-off
-command. `.ci/run` installs what Debian provides and stops with a message when a tool is missing.
+command. The controller's flow also needs OpenROAD, OpenSTA, Yosys with read_slang and the
+OpenROAD flow scripts. `.ci/run` installs what Debian provides and stops with a message when a tool
+is missing.
 
 To run the whole macro at typical (calibration, then a full-scale step) and print its figures:
 
@@ -196,6 +198,7 @@ The layer numbers are those of the kit's KLayout DRC deck:
 | `layout/` | the Magic script that draws the sink |
 | `spice/` | the analog top (`thedra_core`, `thedra_analog`) and the controller's co-simulation wrapper |
 | `rtl/` | the calibration controller |
+| `flow/` | the controller's OpenROAD flow script, its design files in `flow/ctrl/` and its report readers |
 | `benches/` | the macro benches; `benches/blocks/` holds the block benches |
 | `scripts/` | measurement procedures, bench post-processing, the symbol writer, the layout rule check and the crossing runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -225,6 +228,27 @@ switch open and the half-step source on. The comparator strobes at the end of th
 cycle, and its decision is registered at the end of the third, before the switch closes. A
 decision of 1 means that the mirror is too strong and clears the trial bit. READY rises 6 cycles
 after the last decision, at cycle 62 of the 80 allowed.
+
+`make ctrl_flow` takes the controller (`rtl/thedra_ctrl.sv`) through the stock OpenROAD flow
+scripts for ihp-sg13g2, from Yosys with read_slang to the routed and filled block, with the design
+files in `flow/ctrl/` and two cores. The flow is taken from `$FLOW_HOME`, or from `/opt/orfs/flow`
+when that is unset, and writes everything under `build/flow/`. It repairs timing at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the standard cells. The script
+`flow/ctrl_flow.tcl` then times the routed netlist with its extracted parasitics in OpenSTA, one
+corner at a time with a 5 % derate, reads the detailed router's last violation count from its log,
+and prints the three figures of the `ctrl_flow` bench. The constraints clock CLK at 1 MHz with
+5 ns of setup and 0.1 ns of hold uncertainty, and leave 30 % of the period outside the block for
+CODE, COMP and every output. RST_N is asynchronous, so its paths are bounded to half a period and
+have no removal check. The worst setup path is therefore RST_N through the reset multiplexer to
+the switch outputs. In the run below (`signoff sim signoff/thedra.toml ctrl_flow` on 2026-12-24,
+2 min 2 s on two cores) the block has 36 flip-flops among 273 cells on a 138.7 um square die. The
+hold repair added 26 delay cells, 20 of them on the CODE inputs, whose minimum input delay is 0.
+
+| figure | slow | fast | reported | limit |
+|---|---|---|---|---|
+| route_violations | | | 0 | at most 0 |
+| setup_slack_ns | 198.563 | 199.403 | 198.563 | at least 0 |
+| hold_slack_ns | 0.380 | 0.101 | 0.101 | at least 0 |
 
 ## Simulation settings
 
