@@ -22,8 +22,9 @@ set_input_delay -min 0.0 -clock clk $synchronous_inputs
 set_output_delay -max [expr {0.3 * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
-# RST_N is asynchronous to CLK, so it gets a bound instead of a recovery and removal check. On the
-# first edge after its release only timer[0] leaves its reset value, so a late flop costs one cycle of the wait.
+# RST_N is asynchronous to CLK, so its recovery is held to a bound of half a period and its removal is
+# not checked. On the first edge after its release only timer[0] leaves its reset value, so a flop that
+# sees the release one edge late costs one cycle of the wait.
 set_input_delay 0.0 -clock clk [get_ports rst_n]
 set_max_delay -ignore_clock_latency [expr {0.5 * $clk_period}] -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
