@@ -64,6 +64,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test check sim
 check: rtl
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_linearity.tcl
 	tclsh tests/test_crossings.tcl
 	tclsh tests/test_layout_rules.tcl
 	$(MAKE) ctrl_test

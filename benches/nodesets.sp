@@ -7,8 +7,8 @@ vdd vdd 0 pwl 0 0 5u {vdd}
 .control
 * Ramp the supply in each state the static benches use, let the gate line and the loops
 * settle, and write every node; scripts/nodesets.tcl merges the corners into nodesets.spice.
-* States: 512 normal, 0 and 1023 normal, 512 with C_int on SUM.
-set states = ( 1 2 3 4 )
+* States: 512 normal, 0 and 1023 normal, 512 with C_int on SUM, 511 normal.
+set states = ( 1 2 3 4 5 )
 foreach state $states
   if $state = 1
     set name = 512
@@ -34,6 +34,12 @@ foreach state $states
     alterparam bits_on = 0
     alterparam ci_on = 1
   end
+  if $state = 5
+    set name = 511
+    alterparam msb_on = 0
+    alterparam bits_on = 1
+    alterparam ci_on = 0
+  end
   reset
   echo "nodesets: supply ramp in state $name"
   save v(out)
@@ -41,6 +47,6 @@ foreach state $states
   wrnodev nodes_{$name}.txt
   destroy all
 end
-echo "nodes_written = 4"
+echo "nodes_written = 5"
 .endc
 .end

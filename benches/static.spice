@@ -12,33 +12,54 @@ cload out 0 10p
 vddl vddl 0 {vddl}
 
 * Static levels stand in for the controller, which holds its outputs still in this mode:
-* normal mode at code 512 with the trim at 32. Benches change the code with alterparam.
+* normal mode at code 512 with the trim at 32. Benches change the code with alterparam, every
+* lower bit at once (bits_on) or one bit at a time (b0_on to b8_on). The nodesets read lower.
 .param bits_on=0 msb_on=1 ci_on=0
-vbits bits_source 0 {vddl*bits_on}
+.param b0_on={bits_on} b1_on={bits_on} b2_on={bits_on} b3_on={bits_on} b4_on={bits_on}
+.param b5_on={bits_on} b6_on={bits_on} b7_on={bits_on} b8_on={bits_on}
+.param lower={b0_on + 2*b1_on + 4*b2_on + 8*b3_on + 16*b4_on + 32*b5_on + 64*b6_on + 128*b7_on + 256*b8_on}
+
+* one source for every logic input
+vb0 b0_source 0 {vddl*b0_on}
+vb1 b1_source 0 {vddl*b1_on}
+vb2 b2_source 0 {vddl*b2_on}
+vb3 b3_source 0 {vddl*b3_on}
+vb4 b4_source 0 {vddl*b4_on}
+vb5 b5_source 0 {vddl*b5_on}
+vb6 b6_source 0 {vddl*b6_on}
+vb7 b7_source 0 {vddl*b7_on}
+vb8 b8_source 0 {vddl*b8_on}
 vmsb msb_source 0 {vddl*msb_on}
-vhigh high_source 0 {vddl}
+vhs hs_source 0 0
+vt0 t0_source 0 0
+vt1 t1_source 0 0
+vt2 t2_source 0 0
+vt3 t3_source 0 0
+vt4 t4_source 0 0
+vt5 t5_source 0 {vddl}
+vfs fs_source 0 {vddl}
 vci ci_source 0 {vddl*ci_on}
-vlow low_source 0 0
-rb0 b0 bits_source 100
-rb1 b1 bits_source 100
-rb2 b2 bits_source 100
-rb3 b3 bits_source 100
-rb4 b4 bits_source 100
-rb5 b5 bits_source 100
-rb6 b6 bits_source 100
-rb7 b7 bits_source 100
-rb8 b8 bits_source 100
+vclk cmpclk_source 0 0
+rb0 b0 b0_source 100
+rb1 b1 b1_source 100
+rb2 b2 b2_source 100
+rb3 b3 b3_source 100
+rb4 b4 b4_source 100
+rb5 b5 b5_source 100
+rb6 b6 b6_source 100
+rb7 b7 b7_source 100
+rb8 b8 b8_source 100
 rmsb msb msb_source 100
-rhs hs low_source 100
-rt0 t0 low_source 100
-rt1 t1 low_source 100
-rt2 t2 low_source 100
-rt3 t3 low_source 100
-rt4 t4 low_source 100
-rt5 t5 high_source 100
-rfs fs high_source 100
+rhs hs hs_source 100
+rt0 t0 t0_source 100
+rt1 t1 t1_source 100
+rt2 t2 t2_source 100
+rt3 t3 t3_source 100
+rt4 t4 t4_source 100
+rt5 t5 t5_source 100
+rfs fs fs_source 100
 rci ci ci_source 100
-rclk cmpclk low_source 100
+rclk cmpclk cmpclk_source 100
 ccomp comp 0 5f
 
 * analog core with every loop led out through a probe pair

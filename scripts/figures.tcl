@@ -2,6 +2,7 @@
 
 package provide figures 1.0
 package require measure
+package require linearity
 namespace eval figures {}
 
 # Calibration bench timing, as driven by benches/calibrate.sp
@@ -189,6 +190,31 @@ proc figures::loop_margin {voltage current} {
         lappend imaginary $im
     }
     return [measure::phase_margin $frequencies $real $imaginary]
+}
+
+# Figures of the transfer bench from its table of code and volts: the worst INL against the
+# line through codes 0 and 1023, that line's LSB, and the step from 511 to 512 at trim 32
+namespace eval figures {
+    variable transfer_codes {0 1 2 64 255 256 384 510 511 512 513 640 767 768 1022 1023}
+}
+
+proc figures::transfer {table} {
+    variable transfer_codes
+    set codes [dict keys $table]
+    if {[llength $codes] != [llength $transfer_codes]} {
+        error "figures: the transfer table holds [llength $codes] codes, expected [llength $transfer_codes]"
+    }
+    foreach code $transfer_codes {
+        if {![dict exists $table $code]} { error "figures: the transfer table has no code $code" }
+    }
+    set slope [linearity::lsb $table]
+    if {$slope <= 0} { error "figures: code 1023 is not above code 0" }
+
+    set result [dict create inl_lsb [linearity::worst [dict values [linearity::inl $table]]]]
+    dict set result lsb_mv [expr {$slope * 1e3}]
+    set carry [dict create 511 [dict get $table 511] 512 [dict get $table 512]]
+    dict set result dnl_carry_lsb [dict get [linearity::dnl $carry $slope] 512]
+    return $result
 }
 
 # Figures of the output path: data holds scale (current into SUM), out and vref. The LSB is the

@@ -3,8 +3,7 @@
 
 # Corners in the order the expression picks them; the supply tells them apart.
 set corners {ss_cold tt ff_hot}
-set states {512 0 1023 cal}
-set sources {v(vdd) v(vddl) v(vref_source) v(bits_source) v(msb_source) v(high_source) v(ci_source) v(low_source)}
+set states {512 0 1023 cal 511}
 
 proc read_nodes {path} {
     if {![file readable $path]} { error "nodesets: no node file $path" }
@@ -29,6 +28,21 @@ proc by_supply {values} {
     return "(vdd<3.15 ? $slow : vdd>3.45 ? $fast : $typical)"
 }
 
+# the bit that a node follows, or -1 for a node shared by all bits
+proc bit_of {node} {
+    set patterns {
+        {^v\(b([0-8])\)$}
+        {^v\(xanalog\.b([0-8])hb?\)$}
+        {^v\(xanalog\.xlb([0-8])\.}
+        {^v\(xanalog\.xarray\.bit([0-8])\)$}
+        {^v\(xanalog\.xarray\.mu([0-8])_mid\)$}
+    }
+    foreach pattern $patterns {
+        if {[regexp $pattern $node -> bit]} { return $bit }
+    }
+    return -1
+}
+
 if {[llength $argv] != 2} {
     puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT"
     exit 2
@@ -48,25 +62,41 @@ foreach corner $corners {
 set names [lsort [dict keys $data(tt,512)]]
 set lines {}
 foreach node $names {
-    if {$node in $sources} continue
+    if {$node in {v(vdd) v(vddl)} || [string match {v(*_source)} $node]} continue
     # Skip the inner nodes of the drawn sink's devices, which its extracted netlist numbers afresh
     if {[regexp {xsink\.x[^.]*\.} $node]} continue
     foreach state $states {
         set values {}
         foreach corner $corners {
             if {![dict exists $data($corner,$state) $node]} { error "nodesets: $node is missing at $corner, state $state" }
-            lappend values [format %.6g [dict get $data($corner,$state) $node]]
+            lappend values [dict get $data($corner,$state) $node]
         }
-        set pick($state) [by_supply $values]
+        set value($state) $values
+        set pick($state) [by_supply [lmap item $values {format %.6g $item}]]
     }
-    lappend lines ".nodeset $node={ci_on ? $pick(cal) : msb_on ? (bits_on ? $pick(1023) : $pick(512)) : $pick(0)}"
+
+    # A node of one bit takes its own bit's state. Every other node is interpolated on the
+    # lower nine bits between codes 0 and 511, or 512 and 1023, because the line currents and
+    # the output move with the code.
+    set bit [bit_of $node]
+    if {$bit >= 0} {
+        set normal "msb_on ? (b${bit}_on ? $pick(1023) : $pick(512)) : (b${bit}_on ? $pick(511) : $pick(0))"
+    } else {
+        foreach {name low high} {upper 512 1023 bottom 0 511} {
+            set step [by_supply [lmap a $value($low) b $value($high) {format %.6g [expr {$b - $a}]}]]
+            set line($name) "$pick($low) + $step*lower/511"
+        }
+        set normal "msb_on ? ($line(upper)) : ($line(bottom))"
+    }
+    lappend lines ".nodeset $node={ci_on ? $pick(cal) : $normal}"
 }
 
 set channel [open $output w]
 puts $channel "* THEDRA nodesets for the static benches"
 puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets); do not edit."
 puts $channel "* Each node takes its settled voltage from a supply ramp at the corner that the supply"
-puts $channel "* names and in the state that bits_on, msb_on and ci_on select."
+puts $channel "* names, in the state that msb_on and ci_on select. A node of one bit follows that bit's"
+puts $channel "* b<N>_on, and every other node is interpolated on the lower nine bits (lower)."
 puts $channel [join $lines \n]
 close $channel
 puts "nodesets: [llength $lines] nodes written to $output"

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
 source [file join $here measure.tcl]
+source [file join $here linearity.tcl]
 source [file join $here figures.tcl]
 
 proc environment {name} {
@@ -64,6 +65,9 @@ switch -- $bench {
     }
     gateline {
         loop_figures vgp 1 pm_bias_deg
+    }
+    transfer {
+        print_all [figures::transfer [linearity::read_table transfer.txt]]
     }
     default {
         error "post: unknown bench '$bench'"

@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts linearity.tcl]
 source [file join $here .. scripts figures.tcl]
 set cases [file join $here cases]
 
