@@ -78,5 +78,10 @@ echo "m_units_0 = $&m_units_0"
 echo "m_units_63 = $&m_units_63"
 echo "step_max_lsb = $&step_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
+
+* write every code's gain for the real-number model
+set numdgt=12
+set nobreak
+print gain > sink_gain.txt
 .endc
 .end
