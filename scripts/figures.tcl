@@ -193,7 +193,7 @@ proc figures::loop_margin {voltage current} {
 }
 
 # Figures of the transfer bench from its table of code and volts: the worst INL against the
-# line through codes 0 and 1023, that line's LSB, and the step from 511 to 512 at trim 32
+# line through codes 0 and 1023 (its size, and with its sign), that line's LSB, and the step from 511 to 512 at trim 32
 namespace eval figures {
     variable transfer_codes {0 1 2 64 255 256 384 510 511 512 513 640 767 768 1022 1023}
 }
@@ -210,11 +210,30 @@ proc figures::transfer {table} {
     set slope [linearity::lsb $table]
     if {$slope <= 0} { error "figures: code 1023 is not above code 0" }
 
-    set result [dict create inl_lsb [linearity::worst [dict values [linearity::inl $table]]]]
+    set worst [linearity::worst [dict values [linearity::inl $table]]]
+    set result [dict create inl_lsb [expr {abs($worst)}] inl_signed_lsb $worst]
     dict set result lsb_mv [expr {$slope * 1e3}]
     set carry [dict create 511 [dict get $table 511] 512 [dict get $table 512]]
     dict set result dnl_carry_lsb [dict get [linearity::dnl $carry $slope] 512]
     return $result
+}
+
+# Agreement of the model with the transistors at the same codes: the worst difference in LSB
+# of the transistors' end-point line, with its sign (model above transistors is positive)
+proc figures::agreement {transistors model} {
+    if {[lsort -integer [dict keys $transistors]] ne [lsort -integer [dict keys $model]]} {
+        error "figures: the model and the transistors hold different codes"
+    }
+    set slope [linearity::lsb $transistors]
+    set errors [dict create]
+    dict for {code volts} $transistors {
+        dict set errors $code [expr {([dict get $model $code] - $volts) / $slope}]
+    }
+    set worst [linearity::worst [dict values $errors]]
+    dict for {code error} $errors {
+        if {$error == $worst} { break }
+    }
+    return [dict create error_lsb [expr {abs($worst)}] error_signed_lsb $worst worst_code $code]
 }
 
 # Figures of the output path: data holds scale (current into SUM), out and vref. The LSB is the

@@ -108,12 +108,13 @@ check_near "straight transfer has no INL" [dict get $result inl_lsb] 0.0 1e-9
 check_near "straight transfer LSB is 2 mV" [dict get $result lsb_mv] 2.0 1e-9
 check_near "straight transfer has no carry step" [dict get $result dnl_carry_lsb] 0.0 1e-9
 set result [figures::transfer [linearity::read_table [case linearity_lifted.txt]]]
-check_near "lifted transfer INL is +0.75 LSB" [dict get $result inl_lsb] 0.75 1e-9
+check_near "lifted transfer INL is +0.75 LSB" [dict get $result inl_signed_lsb] 0.75 1e-9
 set carried $line
 dict set carried 512 [expr {[dict get $line 512] - 1e-3}]
 set result [figures::transfer $carried]
 check_near "512 lowered by 1 mV: carry -0.5 LSB" [dict get $result dnl_carry_lsb] -0.5 1e-9
-check_near "512 lowered by 1 mV: INL -0.5 LSB" [dict get $result inl_lsb] -0.5 1e-9
+check_near "512 lowered by 1 mV: INL -0.5 LSB" [dict get $result inl_signed_lsb] -0.5 1e-9
+check_near "512 lowered by 1 mV: INL size 0.5 LSB" [dict get $result inl_lsb] 0.5 1e-9
 set short [dict remove $line 767]
 check_error "a short table fails" {figures::transfer $short} "*15 codes*"
 set other [dict remove $line 767]
@@ -122,6 +123,26 @@ check_error "a table without code 767 fails" {figures::transfer $other} "*no cod
 set reversed [dict create]
 dict for {code volts} $line { dict set reversed $code [expr {3.3 - $volts}] }
 check_error "a falling transfer fails" {figures::transfer $reversed} "*not above*"
+
+puts "agreement of the model with the transistors"
+set result [figures::agreement $line $line]
+check_near "the same table agrees exactly" [dict get $result error_lsb] 0.0 1e-12
+set above $line
+dict set above 64 [expr {[dict get $line 64] + 1e-3}]
+dict set above 768 [expr {[dict get $line 768] - 0.6e-3}]
+set result [figures::agreement $line $above]
+check_near "model 1 mV above at 64 is +0.5 LSB" [dict get $result error_signed_lsb] 0.5 1e-9
+check "the worst code is 64" {[dict get $result worst_code] == 64}
+set result [figures::agreement $above $line]
+check_near "transistors 1 mV above at 64 is -0.5 LSB in the other order" [dict get $result error_signed_lsb] -0.5 2e-3
+check_near "its size is 0.5 LSB" [dict get $result error_lsb] 0.5 2e-3
+set below $line
+dict set below 768 [expr {[dict get $line 768] - 1.6e-3}]
+dict set below 64 [expr {[dict get $line 64] + 0.4e-3}]
+set result [figures::agreement $line $below]
+check_near "model 1.6 mV below at 768 is -0.8 LSB" [dict get $result error_signed_lsb] -0.8 1e-9
+check "the worst code is 768" {[dict get $result worst_code] == 768}
+check_error "a model without code 767 fails" {figures::agreement $line $other} "*different codes*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,34 @@
+#!/usr/bin/env tclsh
+# Model against transistors at 16 codes
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here measure.tcl]
+source [file join $here linearity.tcl]
+source [file join $here figures.tcl]
+source [file join $here model.tcl]
+source [file join $here blockrun.tcl]
+
+blockrun::setup
+
+# Transistors: the macro with the logic held still at trim 32
+blockrun::simulate transfer [blockrun::deck_from [file join $root benches transfer.sp]] transfer.txt
+set transistors [linearity::read_table transfer.txt]
+figures::transfer $transistors
+
+# Model: the same codes with the controller held in reset, which leaves the trim at 32
+blockrun::model_params $root model_params.txt
+blockrun::write_file agreement_codes.txt [join $figures::transfer_codes \n]\n
+puts "agreement: [llength $figures::transfer_codes] codes on the model in Icarus"
+blockrun::model_sweep $root model.log +params=model_params.txt +codes=agreement_codes.txt \
+    +table=model_transfer.txt +info=model_info.txt
+set model [linearity::read_table model_transfer.txt]
+
+# Worst difference, and each code's
+set result [figures::agreement $transistors $model]
+dict for {code volts} $transistors {
+    measure::figure error_code${code}_lsb [expr {([dict get $model $code] - $volts) / [linearity::lsb $transistors]}]
+}
+dict for {name value} $result {
+    measure::figure $name $value
+}
