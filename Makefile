@@ -91,6 +91,13 @@ ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv
 	iverilog -g2012 -s tb_reset -o build/rtl/tb_reset.vvp $^
 	vvp -n build/rtl/tb_reset.vvp
 
+# controller bench around the real-number model in Icarus, about a second
+.PHONY: ctrl_bench
+ctrl_bench: rtl/thedra_ctrl.sv rtl/thedra_model.sv benches/ctrl_bench.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s ctrl_bench -o build/rtl/ctrl_bench.vvp $^
+	vvp -n build/rtl/ctrl_bench.vvp
+
 # shortest block benches at the crossing corners, outside CI; writes doc/crossings.rst
 .PHONY: crossings
 crossings: all
