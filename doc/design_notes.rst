@@ -181,6 +181,11 @@ Code register unknown before the first clock
    without a clock edge, and ``fullscale``, which runs untrimmed, times settling from the CODE
    edge.
 
+Controller bench crash in Icarus
+   The first ``ctrl_bench`` stopped at time 0 with ``free(): invalid pointer`` in vvp. A
+   function that chose its message string with the conditional operator crashes Icarus 13. It
+   now picks the string with an if statement.
+
 Level shifters
 --------------
 

@@ -66,7 +66,7 @@ without mismatch; rejection at codes 0 and 1023 24.3 and 24.6 dB. VGP settles 5.
 ramp at ss_cold and 5.00 us at ff_hot. The trim sweep (`signoff sim signoff/thedra.toml
 mirror_trim --corner ff_hot`, a bench that no row holds) gives M(32) = 512.19 units and trim
 steps of 0.2515 to 0.2543 LSB. Still open, and listed in `signoff/pending`: the real-number model and its rows
-(`inl_model`, `agreement`), the controller's own bench and its OpenROAD flow, the layout of the
+(`inl_model`, `agreement`), the controller's OpenROAD flow, the layout of the
 mirror with the extracted full-scale run, the start-up row at tt and the datasheet.
 
 The shortest bench of each block was also run at nine crossings of process, supply, temperature
@@ -225,6 +225,20 @@ switch open and the half-step source on. The comparator strobes at the end of th
 cycle, and its decision is registered at the end of the third, before the switch closes. A
 decision of 1 means that the mirror is too strong and clears the trial bit. READY rises 6 cycles
 after the last decision, at cycle 62 of the 80 allowed.
+
+The controller's bench (`benches/ctrl_bench.sv`, `make ctrl_bench`) runs the controller inside
+the real-number model in Icarus Verilog, so every decision comes from the model's comparator.
+It calibrates the nominal mirror and four gain tables whose best trim is 5, 20, 45 and 58, and
+expects the trim within one code of the best match, the first trial at cycle 20 and READY at
+cycle 62. It also asserts RST_N in the middle of a bit, stops the clock for 40 us in an open
+phase, changes CODE on every cycle and holds the comparator high and low, which must end at
+trim 0 and 63 with READY raised. In normal mode every code must reach the switches one edge
+after it is written, and OUT must lie within 1 LSB of its ideal level at codes 0, 511, 512 and
+1023, 5 us after the loading edge. A failed check prints a line that begins with FAIL, and the
+last line (`failures = N`) is the figure of the `ctrl_bench` row. The bench takes about one
+second, and `signoff sim signoff/thedra.toml ctrl_bench --corner tt` gives 0 failures on the
+nominal model. The planted fault `last_decision_skipped` ends the approximation one decision
+early, and `make -s ctrl_bench` on a copy with its patch applied reports 11 failures.
 
 ## Simulation settings
 
