@@ -326,3 +326,21 @@ Nodesets on the extracted sink
    sink's own gain bench first had an ammeter between its ideal input current and IN. The
    nodeset on the node between them has no matrix element under KLU and aborted the operating
    point, so the ammeter was dropped, because the ideal source already gives the input current.
+
+Model and transfer
+------------------
+
+Transfer operating points at codes between the static states
+   The nodesets of the static benches were written for codes 0, 512 and 1023 only, chosen by
+   one parameter for all lower bits. With the bits set one at a time, ``signoff sim
+   signoff/thedra.toml transfer --corner tt`` on a copy with that nodeset file solved code 0
+   and failed the operating point at the other 15 codes, because every bit's switch and line
+   nodes started from the wrong state. The nodeset writer now adds a supply ramp at code 511,
+   gives each node of one bit the state of its own bit, and interpolates every other node on
+   the lower nine bits between codes 0 and 511 or 512 and 1023. The same run then solves all
+   16 codes directly in 24 s.
+
+Parameter names read through a case statement
+   The model's parameter loader first matched each name in a case statement on strings. Icarus
+   Verilog 13 compared the names there by width, so names of other lengths fell through to the
+   error branch. The names now go through an if chain, which compares the strings themselves.

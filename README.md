@@ -264,6 +264,45 @@ second, and `signoff sim signoff/thedra.toml ctrl_bench --corner tt` gives 0 fai
 nominal model. The planted fault `last_decision_skipped` ends the approximation one decision
 early, and `make -s ctrl_bench` on a copy with its patch applied reports 11 failures.
 
+## Real-number model
+
+`rtl/thedra_model.sv` models the macro as its transfer equations, with the controller
+(`rtl/thedra_ctrl.sv`) inside it exactly as on the transistors. The current into SUM is
+
+    I_SUM = I_dummy + HS * I_half + sum of I_bit(b) over the bits b that are off - MSB * M(trim) * I_segment
+
+where each bit's current is the sum of its own unit currents, and the output is
+OUT = V_zero - R_T * I_SUM. V_zero is the output with no current into SUM and R_T the output
+path's transimpedance. In calibration the feedback opens, SUM integrates I_SUM on C_int, and
+the comparator's decision at the strobe is 1 when the integrated voltage plus the comparator's
+offset falls below zero. With the feedback closed the output moves at most by the slew rate
+of its direction each 5 ns step and otherwise settles with the amplifier's time constant.
+
+The `model` bench (`scripts/model_run.tcl`) takes every parameter from block runs at the run's
+own corner and seed, in the run's folder, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+| parameter | block run |
+|---|---|
+| unit currents, dummy unit, half step | `benches/blocks/model_units.sp`: the array with every unit written out as its own pair of m = 1 devices, lines held at DREF |
+| M(trim) at all 64 codes, segment current | `benches/blocks/sink_gain.sp` on the sink |
+| R_T, V_zero | `benches/outpath.sp`, a sweep of the current into SUM over +-51.2 uA |
+| slew rates, time constant | `benches/blocks/outpath_step.sp`, current steps into SUM both ways |
+
+It then runs the model in Icarus Verilog: the carry 511 to 512 before calibration at trim 32,
+the calibration, and all 1024 codes. It prints `inl_lsb` and `dnl_lsb` against the end-point
+line, `dnl_carry_lsb` after trim, `dnl_carry_raw_lsb` before it, `trim_code`, `ready_cycles` and
+`lsb_mv`. The locked `inl_model` row runs it at three corners with 20 seeds.
+
+The `transfer` bench holds the logic still at trim 32 and solves the operating point of the whole
+macro at 16 codes (0, 1, 2, 64, 255, 256, 384, 510, 511, 512, 513, 640, 767, 768, 1022 and
+1023). The `agreement` bench (`scripts/agreement.tcl`) runs the same deck, runs the model's
+block runs at the same corner and seed, holds the model's controller in reset so that its trim is
+32 as well, and prints the largest difference at those codes in LSB of the transistors'
+end-point line (`error_lsb`). An own row holds the transistors' INL at the 16 codes within
+0.5 LSB (`transfer_inl`), and the planted fault `unit_length_slip`, bit 5's lower devices drawn
+6.5 um long, moves it to 0.94 LSB (`signoff sim signoff/thedra.toml transfer --corner tt` on a
+copy with the patch applied).
+
 ## Simulation settings
 
 Every simulation runs with the KLU solver and reltol 1e-4 (`[spice]` in `signoff/thedra.toml`),
