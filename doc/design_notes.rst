@@ -344,3 +344,14 @@ Parameter names read through a case statement
    The model's parameter loader first matched each name in a case statement on strings. Icarus
    Verilog 13 compared the names there by width, so names of other lengths fell through to the
    error branch. The names now go through an if chain, which compares the strings themselves.
+
+Unit currents at ss_cold from a stepped operating point
+   The first units deck of the model bench set nodesets on the bias cell only, and its operating
+   point went through dynamic gmin stepping. At ss_cold it landed on a unit current of 118.6 nA
+   and a half step of 0.263 unit, where the macro runs at about 100 nA and 0.126 unit, so the
+   model calibrated to trim 33 with a carry of +0.21 LSB while the transistors gave trim 32. The
+   deck now sets a nodeset on every stack's middle node and on the half step's chain, and
+   fails rather than steps gmin. ``signoff sim signoff/thedra.toml model --corner ss_cold
+   --samples 0`` then gives 99.7 nA, 0.126 unit, trim 32 and a carry of -0.035 LSB (the
+   transistors' ``calibrate`` gives trim 32 and -0.040), and the bench's time at tt fell from
+   47 s to 17 s.

@@ -69,6 +69,7 @@ proc blockrun::model_params {root path} {
 
     # unit currents, every unit its own device
     set units [model::units_deck [read_file $netlist]]
+    append units [model::units_nodesets $units]
     simulate units [string map [list "* UNITS" $units] [deck_from [file join $root benches blocks model_units.sp]]] units.raw
     set currents [model::array_currents [model::read_raw units.raw]]
 

@@ -115,6 +115,28 @@ proc model::units_deck {netlist} {
     return $deck
 }
 
+# Nodesets for the inner nodes of the unrolled units: a stack's middle node sits about 70 mV
+# below VDD at the three corners, and the half step's nodes fall about 7 mV a device
+proc model::units_nodesets {deck} {
+    set text ""
+    set seen [dict create]
+    foreach line [split $deck \n] {
+        foreach node [lrange $line 1 3] {
+            if {[dict exists $seen $node]} continue
+            if {[regexp {^\w+_mid$} $node]} {
+                append text ".nodeset v($node)={vdd-0.07}\n"
+            } elseif {[regexp {^half_(\d+)$} $node -> index]} {
+                append text [format ".nodeset v(%s)={vdd-%.4f}\n" $node [expr {0.007 * ($index + 1)}]]
+            } else {
+                continue
+            }
+            dict set seen $node 1
+        }
+    }
+    if {[dict size $seen] == 0} { error "model: the units deck has no inner nodes" }
+    return $text
+}
+
 # Operating-point currents of an ngspice ASCII raw file, by name
 proc model::read_raw {path} {
     if {![file readable $path]} { error "model: no raw file $path" }

@@ -20,6 +20,9 @@ eline line 0 dref 0 1
 .nodeset v(xbias.vg)={4.12-0.76*vdd} v(xbias.x)={vdd} v(xbias.rc)={1.77*vdd-4.28}
 .nodeset v(vgp)={1.32*vdd-2.04} v(dref)={0.63*vdd+0.58} v(ref_drain)={0.63*vdd+0.58}
 
+* fail an operating point that Newton does not find from the nodesets, rather than step gmin
+.options gminsteps=0 srcsteps=0
+
 .control
 op
 set filetype=ascii
