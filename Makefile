@@ -68,6 +68,7 @@ check: rtl
 	tclsh tests/test_crossings.tcl
 	tclsh tests/test_layout_rules.tcl
 	tclsh tests/test_ctrl_flow.tcl
+	tclsh tests/test_plots.tcl
 	$(MAKE) ctrl_test
 
 test: all check rules
@@ -108,3 +109,8 @@ crossings: all
 rules:
 	@test -f build/gds/sink.gds || { echo "make rules: build/gds/sink.gds does not exist; draw the sink block first"; exit 1; }
 	tclsh scripts/layout_rules.tcl build/gds/sink.gds
+
+# datasheet plots from bench runs at tt, nominal devices; not part of CI
+.PHONY: plots
+plots: all
+	tclsh doc/plots/plots.tcl
