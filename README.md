@@ -11,6 +11,8 @@ The output is offset binary about VREF (half supply) with a 2.0 mV LSB, from VRE
 code 0 to VREF + 1.022 V at code 1023, into 10 pF. The analog supply is 3.0 to 3.6 V
 (sg13_hv devices) and the logic supply 1.08 to 1.32 V (sg13_lv devices), from -40 to 125 C.
 
+To place the macro in a chip, read the datasheet in `doc/datasheet.rst`, whose plots `make plots` writes again.
+
 ```
         VDD ──┬───────────────┬──────────────────┬──────────────────────┐
           IBIAS (1 uA)    array: 9 binary bits, dummy unit        segment: 512 units
