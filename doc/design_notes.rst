@@ -321,3 +321,10 @@ Nodesets on the extracted sink
    sink's own gain bench first had an ammeter between its ideal input current and IN. The
    nodeset on the node between them has no matrix element under KLU and aborted the operating
    point, so the ammeter was dropped, because the ideal source already gives the input current.
+
+Model bench stopped before its first run
+   ``signoff sim signoff/thedra.toml model --corner tt --samples 0`` exited with 1 within a
+   second, with "can't find package linearity" in its command log. ``scripts/figures.tcl``
+   requires the linearity package, which the transfer bench added, and ``scripts/model_run.tcl``
+   read the figures before the linearity file. It now reads linearity first, and the same run
+   completes in 36 s with an INL of 0.009 LSB and trim code 32 on nominal devices.
