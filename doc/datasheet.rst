@@ -209,8 +209,9 @@ Start-up and calibration
 The mirror sinks 512 units of current from the summing node whenever the MSB is set, so the step
 from code 511 to 512 is exact only when the mirror gain M is exactly 512 units. Calibration
 forces code 512, opens the amplifier's feedback, and lets the comparator read the sign of the
-remaining current at the summing node. Six decisions set the trim, MSB first, in steps of
-0.25 LSB from M - 8 LSB to M + 7.75 LSB about the middle code 32.
+remaining current at the summing node. Six decisions set the trim, MSB first. The trim moves
+the mirror gain in steps of 0.25 LSB, from 8 LSB below to 7.75 LSB above its value at the middle
+code 32.
 
 Power up the macro as follows:
 
