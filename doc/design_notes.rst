@@ -355,3 +355,10 @@ Unit currents at ss_cold from a stepped operating point
    --samples 0`` then gives 99.7 nA, 0.126 unit, trim 32 and a carry of -0.035 LSB (the
    transistors' ``calibrate`` gives trim 32 and -0.040), and the bench's time at tt fell from
    47 s to 17 s.
+
+Model bench stopped before its first run
+   ``signoff sim signoff/thedra.toml model --corner tt --samples 0`` exited with 1 within a
+   second, with "can't find package linearity" in its command log. ``scripts/figures.tcl``
+   requires the linearity package, which the transfer bench added, and ``scripts/model_run.tcl``
+   read the figures before the linearity file. It now reads linearity first, and the same run
+   completes in 36 s with an INL of 0.009 LSB and trim code 32 on nominal devices.
