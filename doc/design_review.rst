@@ -84,13 +84,18 @@ Findings on the first plan
      - At 3.6 V the HV gates see more than the 3.3 V rating at 27 C.
      - moderate
      - None. The supply range is the specification's, and the kit's I/O cells run the same
-       devices at 3.6 V. The datasheet states both.
-     - None; stated in the datasheet (pending).
+       devices at 3.6 V. The datasheet states both, and also that the switches, level
+       shifters, comparator, amplifier and sink use HV devices of 0.45 to 0.5 um, shorter than
+       the lengths for which the process specification gives the rating.
+     - None; stated in the datasheet, section Gate voltage of the HV devices.
    * - R11
      - Faults that re-run calibration at every corner push CI past its 30 minutes.
      - moderate
-     - Faults are aimed at the short benches (``startup``, ``stability``).
-     - The first full CI run records each check's time.
+     - Faults are aimed at the short benches (``startup``, ``gateline``, ``transfer``) and the
+       controller's own benches (``ctrl_reset``, ``ctrl_bench``). The fault that moves the
+       model's figures, a unit drawn with the wrong length, is caught by ``transfer_inl`` in one
+       run of ``transfer`` at tt, not by the 60 model runs.
+     - The CI run's report gives each check's time (README).
 
 Cases from the second review
 ----------------------------
@@ -232,8 +237,10 @@ could not fail. Figures are from the schematic unless the row says otherwise.
    * - R22
      - Settling was timed from the CODE edge, and falling settling was not printed.
      - moderate
-     - Settling is timed from the CLK edge that loads the code, and ``settle_fall_us`` is
-       printed.
+     - Settling is timed from the edge that loads the code, and ``settle_fall_us`` is printed.
+       The full-scale bench holds RST_N low, where CODE reaches the switches without the
+       register, so the CODE edge is that edge. In normal mode the same settling counts from
+       the CLK edge that loads CODE, as the datasheet states.
      - ``fullscale``.
    * - R23
      - The start-up transient at tt stopped at 2.89 us, because the level shifters had no
