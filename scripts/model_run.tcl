@@ -4,8 +4,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here measure.tcl]
-source [file join $here figures.tcl]
 source [file join $here linearity.tcl]
+source [file join $here figures.tcl]
 source [file join $here model.tcl]
 
 proc environment {name} {
