@@ -65,6 +65,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: rtl
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_linearity.tcl
+	tclsh tests/test_model.tcl
 	tclsh tests/test_crossings.tcl
 	tclsh tests/test_layout_rules.tcl
 	tclsh tests/test_ctrl_flow.tcl

@@ -54,11 +54,15 @@ module thedra_model (
         tau       = 200e-9;
     endtask
 
-    // Read "name value" lines, and "i_unit bit index value" for the units
+    // Read "name value" lines, and "i_unit bit index value" for the units. The count alone
+    // would pass a repeated line in place of a missing one, so every value is marked as read.
     task automatic load(input string path);
-        int    fd, count, b, j;
+        int    fd, count, b, j, slot;
         string name;
         real   value;
+        bit    unit_read [0:8][0:255];
+        bit    gain_read [0:63];
+        bit    named_read [0:9];
 
         fd = $fopen(path, "r");
         if (fd == 0)
@@ -68,26 +72,35 @@ module thedra_model (
             if (name == "i_unit") begin
                 if ($fscanf(fd, "%d %d %g", b, j, value) != 3 || b < 0 || b > 8 || j < 0 || j >= (1 << b))
                     $fatal(1, "thedra_model: bad unit line in %s", path);
+                if (unit_read[b][j])
+                    $fatal(1, "thedra_model: i_unit %0d %0d twice in %s", b, j, path);
+                unit_read[b][j] = 1'b1;
                 i_unit[b][j] = value;
             end else if (name == "gain") begin
                 if ($fscanf(fd, "%d %g", j, value) != 2 || j < 0 || j > 63)
                     $fatal(1, "thedra_model: bad gain line in %s", path);
+                if (gain_read[j])
+                    $fatal(1, "thedra_model: gain %0d twice in %s", j, path);
+                gain_read[j] = 1'b1;
                 gain[j] = value;
             end else begin
                 if ($fscanf(fd, "%g", value) != 1)
                     $fatal(1, "thedra_model: no value for %s in %s", name, path);
                 // Icarus compares strings in a case statement by width, so names go through if
-                if (name == "i_dummy") i_dummy = value;
-                else if (name == "i_half") i_half = value;
-                else if (name == "i_segment") i_segment = value;
-                else if (name == "r_t") r_t = value;
-                else if (name == "v_zero") v_zero = value;
-                else if (name == "c_int") c_int = value;
-                else if (name == "v_offset") v_offset = value;
-                else if (name == "slew_rise") slew_rise = value;
-                else if (name == "slew_fall") slew_fall = value;
-                else if (name == "tau") tau = value;
+                if (name == "i_dummy")        begin i_dummy = value;   slot = 0; end
+                else if (name == "i_half")    begin i_half = value;    slot = 1; end
+                else if (name == "i_segment") begin i_segment = value; slot = 2; end
+                else if (name == "r_t")       begin r_t = value;       slot = 3; end
+                else if (name == "v_zero")    begin v_zero = value;    slot = 4; end
+                else if (name == "c_int")     begin c_int = value;     slot = 5; end
+                else if (name == "v_offset")  begin v_offset = value;  slot = 6; end
+                else if (name == "slew_rise") begin slew_rise = value; slot = 7; end
+                else if (name == "slew_fall") begin slew_fall = value; slot = 8; end
+                else if (name == "tau")       begin tau = value;       slot = 9; end
                 else $fatal(1, "thedra_model: unknown parameter %s in %s", name, path);
+                if (named_read[slot])
+                    $fatal(1, "thedra_model: %s twice in %s", name, path);
+                named_read[slot] = 1'b1;
             end
             count++;
         end

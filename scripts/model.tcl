@@ -209,7 +209,9 @@ proc model::sink_gains {path} {
 }
 
 # Slew rates and the settling time constant of OUT after full-scale steps at 2 and 12 us.
-# The time constant is the time from 8 LSB to 1 LSB of error over ln 8.
+# The time constant is the time from 8 LSB to 1 LSB of error over ln 8. Settling is timed against
+# the value at the end of the window, so OUT must be within 1 LSB in the first half of it;
+# a tail still moving later would give a time constant that is too short.
 proc model::step_figures {data lsb} {
     set times [dict get $data scale]
     set out [dict get $data out]
@@ -227,7 +229,7 @@ proc model::step_figures {data lsb} {
         dict set result slew_$edge [expr {0.6 * abs($swing) / ($second - $first)}]
         set wide [measure::settle_time $times $out $start $stop [expr {8 * $lsb}]]
         set narrow [measure::settle_time $times $out $start $stop $lsb]
-        if {$narrow >= $stop - $start || $narrow <= $wide} {
+        if {$narrow > 0.5 * ($stop - $start) || $narrow <= $wide} {
             error "model: OUT does not settle to 1 LSB after the $edge step"
         }
         lappend taus [expr {($narrow - $wide) / log(8.0)}]

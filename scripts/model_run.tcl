@@ -43,11 +43,14 @@ proc deck_from {bench} {
 
 # Run one deck in the run folder; a run that stops or writes no output fails
 proc simulate {name text outputs} {
-    puts "model: $name"
+    puts -nonewline "model: $name"
+    flush stdout
     write_file $name.sp $text
+    set start [clock milliseconds]
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
         error "model: ngspice stopped in $name ($message); see $name.log"
     }
+    puts [format " (%.1f s)" [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[regexp -line {^.*(Error|error:|Timestep too small|simulation\(s\) aborted).*$} [read_file $name.log] line]} {
         error "model: $name.log reports: $line"
     }
