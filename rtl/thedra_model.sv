@@ -19,8 +19,7 @@ module thedra_model (
     real gain [0:63];           // sink output over input current at each trim code
     real r_t;                   // output path transimpedance (V/A)
     real v_zero;                // output with no current into SUM (V)
-    real c_int;                 // integrating capacitor on SUM during calibration (F)
-    real v_offset;              // comparator threshold referred to SUM (V)
+    real i_offset;              // current into SUM at which the calibration decision flips (A)
     real slew_rise, slew_fall;  // output slew rates (V/s)
     real tau;                   // settling time constant after the slew (s)
 
@@ -47,8 +46,7 @@ module thedra_model (
             gain[t] = (504.0 + 0.25 * t) / 513.0;
         r_t       = 20e3;
         v_zero    = 1.65;
-        c_int     = 4e-12;
-        v_offset  = 0.0;
+        i_offset  = 0.0;
         slew_rise = 2e6;
         slew_fall = 2e6;
         tau       = 200e-9;
@@ -62,7 +60,7 @@ module thedra_model (
         real   value;
         bit    unit_read [0:8][0:255];
         bit    gain_read [0:63];
-        bit    named_read [0:9];
+        bit    named_read [0:8];
 
         fd = $fopen(path, "r");
         if (fd == 0)
@@ -92,11 +90,10 @@ module thedra_model (
                 else if (name == "i_segment") begin i_segment = value; slot = 2; end
                 else if (name == "r_t")       begin r_t = value;       slot = 3; end
                 else if (name == "v_zero")    begin v_zero = value;    slot = 4; end
-                else if (name == "c_int")     begin c_int = value;     slot = 5; end
-                else if (name == "v_offset")  begin v_offset = value;  slot = 6; end
-                else if (name == "slew_rise") begin slew_rise = value; slot = 7; end
-                else if (name == "slew_fall") begin slew_fall = value; slot = 8; end
-                else if (name == "tau")       begin tau = value;       slot = 9; end
+                else if (name == "i_offset")  begin i_offset = value;  slot = 5; end
+                else if (name == "slew_rise") begin slew_rise = value; slot = 6; end
+                else if (name == "slew_fall") begin slew_fall = value; slot = 7; end
+                else if (name == "tau")       begin tau = value;       slot = 8; end
                 else $fatal(1, "thedra_model: unknown parameter %s in %s", name, path);
                 if (named_read[slot])
                     $fatal(1, "thedra_model: %s twice in %s", name, path);
@@ -105,8 +102,8 @@ module thedra_model (
             count++;
         end
         $fclose(fd);
-        if (count != 511 + 64 + 10)
-            $fatal(1, "thedra_model: %s holds %0d values, %0d expected", path, count, 511 + 64 + 10);
+        if (count != 511 + 64 + 9)
+            $fatal(1, "thedra_model: %s holds %0d values, %0d expected", path, count, 511 + 64 + 9);
     endtask
 
     // Bit currents: the sum of each bit's units
@@ -139,18 +136,11 @@ module thedra_model (
         return i_line - (msb ? gain[trim] * i_segment : 0.0);
     endfunction
 
-    // Comparator: SUM integrates on C_int from the opening of the feedback, and the strobe
-    // reads OUTA above VREF, which follows SUM falling below its start
-    realtime t_open;
-    real     v_integrated;
-
-    always @(negedge fs)
-        t_open = $realtime;
-
-    always @(posedge cmpclk) begin
-        v_integrated = i_sum() * ($realtime - t_open) * 1e-9 / c_int;
-        comp <= (v_integrated + v_offset < 0.0);
-    end
+    // Comparator: SUM integrates on C_int while the feedback is open, and the strobe reads OUTA
+    // above VREF when SUM has fallen. The block run gives the current at which that decision
+    // flips at the controller's timing, with switch charge, amplifier and comparator in it.
+    always @(posedge cmpclk)
+        comp <= (i_sum() < i_offset);
 
     initial comp = 1'b0;
 

@@ -238,8 +238,22 @@ proc model::step_figures {data lsb} {
     return $result
 }
 
+# Current into SUM at which the calibration decision flips, from the comparator run's print
+proc model::read_offset {path} {
+    if {![file readable $path]} { error "model: no comparator offset file $path" }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != 1 || ![regexp {^i_offset\s*=\s*(\S+)$} [string trim [lindex $lines 0]] -> value]
+            || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "model: $path does not hold one line \"i_offset = number\""
+    }
+    if {abs($value) >= 64e-9} { error "model: $path gives $value A, at the end of the 64 nA search" }
+    return $value
+}
+
 # Parameter file of the model
-proc model::write_params {path currents gains outpath step} {
+proc model::write_params {path currents gains outpath step offset} {
     set channel [open $path w]
     dict for {bit units} [dict get $currents unit] {
         dict for {index value} $units {
@@ -256,8 +270,7 @@ proc model::write_params {path currents gains outpath step} {
     }
     puts $channel [format "r_t %.9e" [dict get $outpath r_t]]
     puts $channel [format "v_zero %.9e" [dict get $outpath v_zero]]
-    puts $channel [format "c_int %.9e" 4e-12]
-    puts $channel [format "v_offset %.9e" 0.0]
+    puts $channel [format "i_offset %.9e" $offset]
     foreach name {slew_rise slew_fall tau} {
         puts $channel [format "%s %.9e" $name [dict get $step $name]]
     }

@@ -43,14 +43,13 @@ proc deck_from {bench} {
 
 # Run one deck in the run folder; a run that stops or writes no output fails
 proc simulate {name text outputs} {
-    puts -nonewline "model: $name"
-    flush stdout
+    puts "model: $name"
     write_file $name.sp $text
     set start [clock milliseconds]
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
         error "model: ngspice stopped in $name ($message); see $name.log"
     }
-    puts [format " (%.1f s)" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [format "model: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[regexp -line {^.*(Error|error:|Timestep too small|simulation\(s\) aborted).*$} [read_file $name.log] line]} {
         error "model: $name.log reports: $line"
     }
@@ -87,8 +86,12 @@ set outpath [dict create r_t [expr {1e3 * [dict get $path transimpedance_kohm]}]
 simulate outpath_step [deck_from [file join $root benches blocks outpath_step.sp]] outpath_step.txt
 set step [model::step_figures [measure::read_wrdata outpath_step.txt {out}] [expr {1e-3 * [dict get $path lsb_mv]}]]
 
+# Current at which the calibration decision flips
+simulate comparator_offset [deck_from [file join $root benches blocks comparator_offset.sp]] comparator_offset.txt
+set offset [model::read_offset comparator_offset.txt]
+
 # Model: carry before trim, calibration, every code
-model::write_params model_params.txt $currents $gains $outpath $step
+model::write_params model_params.txt $currents $gains $outpath $step $offset
 puts "model: calibration and 1024 codes in Icarus"
 exec iverilog -g2012 -s model_tb -o model.vvp [file join $root rtl thedra_ctrl.sv] \
     [file join $root rtl thedra_model.sv] [file join $root benches model_tb.sv] 2>@1
@@ -108,3 +111,4 @@ measure::figure dnl_carry_raw_lsb [expr {([dict get $info raw_512] - [dict get $
 measure::figure trim_code [dict get $info trim]
 measure::figure ready_cycles [dict get $info ready_cycles]
 measure::figure lsb_mv [expr {1e3 * $lsb}]
+measure::figure i_offset_na [expr {1e9 * $offset}]

@@ -240,13 +240,22 @@ for {set code 0} {$code < 64} {incr code} { lappend known_gains [expr {(504.0 + 
 set outpath [dict create r_t 20.1e3 v_zero 1.6512]
 set fast [dict create slew_rise 1e9 slew_fall 1e9 tau 1e-9]
 set params [file join $work params_good.txt]
-model::write_params $params [known_currents] $known_gains $outpath $fast
+model::write_params $params [known_currents] $known_gains $outpath $fast 3.5e-9
 set written [split [string trim [read_text $params]] \n]
-check "585 lines: 511 units, 64 gains, 10 values" {[llength $written] == 585}
+check "584 lines: 511 units, 64 gains, 9 values" {[llength $written] == 584}
 check "units first, bit 0 then bit 8" {[lindex $written 0] eq "i_unit 0 0 1.000000000e-07" && [lindex $written 510] eq "i_unit 8 255 9.985000000e-08"}
 check "gain of code 32" {[lsearch $written "gain 32 [format %.9e [lindex $known_gains 32]]"] >= 0}
 check "named values" {[lsearch $written "r_t 2.010000000e+04"] >= 0 && [lsearch $written "i_half 1.240000000e-08"] >= 0 && [lsearch $written "tau 1.000000000e-09"] >= 0}
-check_error "step figures without tau fail" {model::write_params [file join $work params_cut.txt] [known_currents] $known_gains $outpath [dict remove $fast tau]} "*key*tau*"
+check "comparator offset" {[lsearch $written "i_offset 3.500000000e-09"] >= 0}
+check_error "step figures without tau fail" {model::write_params [file join $work params_cut.txt] [known_currents] $known_gains $outpath [dict remove $fast tau] 0.0} "*key*tau*"
+
+puts "comparator offset"
+check_near "offset from the comparator run" [model::read_offset [case model_offset_good.txt]] 0.6252e-9 1e-18
+check_near "negative offset" [model::read_offset [case model_offset_negative.txt]] -3.875e-9 1e-18
+check_error "missing offset file fails" {model::read_offset [case model_offset_none.txt]} "*no comparator offset file*"
+check_error "offset with a unit fails" {model::read_offset [case model_offset_garbled.txt]} "*does not hold one line*"
+check_error "two offsets fail" {model::read_offset [case model_offset_two.txt]} "*does not hold one line*"
+check_error "offset at the end of the search fails" {model::read_offset [case model_offset_end.txt]} "*end of the 64 nA search*"
 
 puts "sweep figures"
 set info [model::read_info [case model_info_good.txt]]
@@ -307,11 +316,31 @@ check "value given twice, one missing, stops the model" {$status != 0 && [string
 lassign [sweep [case model_params_unknown.txt] +codes=[case model_codes_few.txt]] status log
 check "unknown parameter stops the model" {$status != 0 && [string match "*unknown parameter tau_fall*" $log]}
 lassign [sweep [case model_params_short.txt] +codes=[case model_codes_few.txt]] status log
-check "short parameter file stops the model" {$status != 0 && [string match "*holds 12 values, 585 expected*" $log]}
+check "short parameter file stops the model" {$status != 0 && [string match "*holds 12 values, 584 expected*" $log]}
 lassign [sweep [case model_params_unit.txt] +codes=[case model_codes_few.txt]] status log
 check "unit beyond its bit stops the model" {$status != 0 && [string match "*bad unit line*" $log]}
 lassign [sweep [case model_params_none.txt] +codes=[case model_codes_few.txt]] status log
 check "missing parameter file stops the model" {$status != 0 && [string match "*cannot open*model_params_none.txt*" $log]}
+
+puts "calibration in Icarus"
+# M at trim t is 504 + t/4 units, so the residual with the half step is 12.5 nA at trim 32 and
+# -12.5 nA at 33; the decision is high, and the trim bit cleared, below the offset
+set gains {}
+for {set code 0} {$code < 64} {incr code} { lappend gains [expr {(504.0 + 0.25 * $code) / 513.0}] }
+set currents [dict create i_dummy 100e-9 i_half 12.5e-9 i_segment 51.3e-6]
+for {set bit 0} {$bit < 9} {incr bit} {
+    for {set index 0} {$index < (1 << $bit)} {incr index} { dict set currents unit $bit $index 100e-9 }
+}
+foreach {offset trim} {20e-9 31 -30e-9 33} {
+    model::write_params $params $currents $gains $outpath $fast $offset
+    lassign [sweep $params] status log table info
+    check "calibration with $offset A of offset runs" {$status == 0}
+    if {$status == 0} {
+        set info [model::read_info $info]
+        check "offset of $offset A: trim $trim" {[dict get $info trim] == $trim}
+        check "ready within 80 cycles" {[dict get $info ready_cycles] <= 80}
+    }
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -3,7 +3,8 @@
 
 # Usage: loop_mirror_nodesets.tcl TT_NODES SS_COLD_NODES FF_HOT_NODES [BENCH] > BENCH_nodesets.spice
 # Each input is the wrnodev file that loop_mirror.sp (or sink_gain.sp) writes at trim code 32
-# in its run folder.
+# in its run folder. For comparator_offset.sp, run its circuit with an op and wrnodev in place
+# of its control block at each corner.
 
 # Read one wrnodev file into a dict of node voltages
 proc read_nodes {path} {
