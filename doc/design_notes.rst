@@ -321,3 +321,36 @@ Nodesets on the extracted sink
    sink's own gain bench first had an ammeter between its ideal input current and IN. The
    nodeset on the node between them has no matrix element under KLU and aborted the operating
    point, so the ammeter was dropped, because the ideal source already gives the input current.
+
+Real-number model
+-----------------
+
+Model bench stopped before its first block run
+   ``scripts/figures.tcl`` came to require the linearity package, and the model bench sourced it
+   ahead of ``scripts/linearity.tcl``, so the bench stopped at its fifth line. The linearity
+   script is now sourced first.
+
+Parameter file with a repeated line
+   The model's loader counted the values it read, so a file with one line repeated in place of a
+   missing one loaded and left the missing value at its nominal. Every unit, gain and named
+   value is now marked as read, and a second line for it stops the model.
+
+Time constant from a tail still moving
+   ``model::step_figures`` times settling against the output at the end of each 10 us window. A
+   tail still moving late in the window gave a time constant that was too short instead of an
+   error. OUT must now be within 1 LSB in the first half of the window.
+
+Comparator threshold on an unloaded summing node
+   The first ``comparator_offset`` deck had only the feedback network and C_int on SUM, and the
+   decision flipped at +12.1 nA into SUM at tt (the model bench at tt). At the strobe the StrongARM's input devices
+   kick VREF down by about 250 mV and OUTA by about 170 mV, and the decision is set by how the
+   two recover. VREF reaches SUM through C_int, so the capacitance at SUM changes that race, and
+   0.3, 0.6 and 1 pF added on SUM in runs by hand moved the flip to -3.9, -7.6 and -11.1 nA. In
+   the macro at tt
+   (a copy of the ``calibrate`` deck, stopped at 44 us) the first trial decided low with OUTA
+   27.6 mV below VREF, where the unloaded deck decides high. The deck now carries the out
+   line's cascode and the sink at code 512 on SUM, with an ammeter on each to give their
+   residual. The flip is now +0.63 and -0.38 nA at tt and ss_cold (``signoff sim
+   signoff/thedra.toml model --corner tt --samples 0``, likewise ss_cold) and +0.62 nA at ff_hot
+   (the same deck run by hand at that corner), below 0.01 LSB. Note that any change to the
+   capacitance at SUM moves this threshold, so rerun the model bench after it.
