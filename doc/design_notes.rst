@@ -342,15 +342,14 @@ Time constant from a tail still moving
 
 Comparator threshold on an unloaded summing node
    The first ``comparator_offset`` deck had only the feedback network and C_int on SUM, and the
-   decision flipped at +12.1 nA into SUM at tt (the model bench at tt). At the strobe the StrongARM's input devices
-   kick VREF down by about 250 mV and OUTA by about 170 mV, and the decision is set by how the
-   two recover. VREF reaches SUM through C_int, so the capacitance at SUM changes that race, and
-   0.3, 0.6 and 1 pF added on SUM in runs by hand moved the flip to -3.9, -7.6 and -11.1 nA. In
-   the macro at tt
-   (a copy of the ``calibrate`` deck, stopped at 44 us) the first trial decided low with OUTA
-   27.6 mV below VREF, where the unloaded deck decides high. The deck now carries the out
-   line's cascode and the sink at code 512 on SUM, with an ammeter on each to give their
-   residual. The flip is now +0.63 and -0.38 nA at tt and ss_cold (``signoff sim
-   signoff/thedra.toml model --corner tt --samples 0``, likewise ss_cold) and +0.62 nA at ff_hot
-   (the same deck run by hand at that corner), below 0.01 LSB. Note that any change to the
-   capacitance at SUM moves this threshold, so rerun the model bench after it.
+   decision flipped at +12.1 nA into SUM at tt (the model bench at tt). At the strobe the
+   StrongARM's input devices kick VREF down by about 250 mV and OUTA by about 170 mV, and the
+   decision is set by how the two recover. VREF reaches SUM through C_int, so the capacitance at
+   SUM changes that race, and 0.3, 0.6 and 1 pF added on SUM in runs by hand moved the flip to
+   -3.9, -7.6 and -11.1 nA. In the macro at tt (a copy of the ``calibrate`` deck, stopped at 44
+   us) the first trial decided low with OUTA 27.6 mV below VREF, where the unloaded deck decides
+   high. The deck now carries the out line's cascode and the sink at code 512 on SUM, with an
+   ammeter on each to give their residual. The flip is now +0.63 and -0.38 nA at tt and ss_cold
+   (``signoff sim signoff/thedra.toml model --corner tt --samples 0``, likewise ss_cold) and +0.62
+   nA at ff_hot (the same deck run by hand at that corner), below 0.01 LSB. Note that any change
+   to the capacitance at SUM moves this threshold, so rerun the model bench after it.
