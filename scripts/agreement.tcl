@@ -16,8 +16,9 @@ blockrun::simulate transfer [blockrun::deck_from [file join $root benches transf
 set transistors [linearity::read_table transfer.txt]
 figures::transfer $transistors
 
-# Model: the same codes with the controller held in reset, which leaves the trim at 32
-blockrun::model_params $root model_params.txt
+# Model: the same codes with the controller held in reset, which leaves the trim at 32 and
+# never reads the comparator
+blockrun::model_params $root model_params.txt 0
 blockrun::write_file agreement_codes.txt [join $figures::transfer_codes \n]\n
 puts "agreement: [llength $figures::transfer_codes] codes on the model in Icarus"
 blockrun::model_sweep $root model.log +params=model_params.txt +codes=agreement_codes.txt \

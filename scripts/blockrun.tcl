@@ -52,9 +52,11 @@ proc blockrun::deck_from {bench} {
 proc blockrun::simulate {name text outputs} {
     puts "blockrun: $name"
     write_file $name.sp $text
+    set start [clock milliseconds]
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
         error "blockrun: ngspice stopped in $name ($message); see $name.log"
     }
+    puts [format "blockrun: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[regexp -line {^.*(Error|error:|Timestep too small|simulation\(s\) aborted).*$} [read_file $name.log] line]} {
         error "blockrun: $name.log reports: $line"
     }
@@ -63,8 +65,10 @@ proc blockrun::simulate {name text outputs} {
     }
 }
 
-# The model's block runs at the run's corner and seed, written as its parameter file
-proc blockrun::model_params {root path} {
+# The model's block runs at the run's corner and seed, written as its parameter file. The
+# comparator's threshold is measured only for a model that calibrates; it returns the threshold
+# as a current into SUM (A).
+proc blockrun::model_params {root path {calibrates 1}} {
     variable netlist
 
     # unit currents, every unit its own device
@@ -86,7 +90,15 @@ proc blockrun::model_params {root path} {
     simulate outpath_step [deck_from [file join $root benches blocks outpath_step.sp]] outpath_step.txt
     set step [model::step_figures [measure::read_wrdata outpath_step.txt {out}] [expr {1e-3 * [dict get $path_figures lsb_mv]}]]
 
-    model::write_params $path $currents $gains $outpath $step
+    # current at which the calibration decision flips
+    set offset 0.0
+    if {$calibrates} {
+        simulate comparator_offset [deck_from [file join $root benches blocks comparator_offset.sp]] comparator_offset.txt
+        set offset [model::read_offset comparator_offset.txt]
+    }
+
+    model::write_params $path $currents $gains $outpath $step $offset
+    return $offset
 }
 
 # Build the model and its sweep in Icarus and run it with the given plusargs

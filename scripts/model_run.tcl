@@ -10,7 +10,7 @@ source [file join $here model.tcl]
 source [file join $here blockrun.tcl]
 
 blockrun::setup
-blockrun::model_params $root model_params.txt
+set offset [blockrun::model_params $root model_params.txt]
 
 # Carry before trim, calibration, every code
 puts "model: calibration and 1024 codes in Icarus"
@@ -30,3 +30,4 @@ measure::figure dnl_carry_raw_lsb [expr {([dict get $info raw_512] - [dict get $
 measure::figure trim_code [dict get $info trim]
 measure::figure ready_cycles [dict get $info ready_cycles]
 measure::figure lsb_mv [expr {1e3 * $lsb}]
+measure::figure i_offset_na [expr {1e9 * $offset}]
