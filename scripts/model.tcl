@@ -120,7 +120,16 @@ proc model::units_deck {netlist} {
 proc model::units_nodesets {deck} {
     set text ""
     set seen [dict create]
+
+    # nodes that an ammeter ties to a line already have their voltage
     foreach line [split $deck \n] {
+        if {[string match -nocase v* $line]} {
+            foreach node [lrange $line 1 2] { dict set seen $node 0 }
+        }
+    }
+
+    foreach line [split $deck \n] {
+        if {![string match -nocase x* $line]} continue
         foreach node [lrange $line 1 3] {
             if {[dict exists $seen $node]} continue
             if {[regexp {^\w+_mid$} $node]} {
@@ -133,7 +142,7 @@ proc model::units_nodesets {deck} {
             dict set seen $node 1
         }
     }
-    if {[dict size $seen] == 0} { error "model: the units deck has no inner nodes" }
+    if {$text eq ""} { error "model: the units deck has no inner nodes" }
     return $text
 }
 

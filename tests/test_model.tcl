@@ -124,6 +124,16 @@ check_error "netlist without the cascode fails" {
     model::units_deck [regsub {\.subckt casc_p.*} $netlist ""]
 } "*no complete subcircuit casc_p*"
 
+puts "units nodesets"
+set nodesets [split [string trim [model::units_nodesets $deck]] \n]
+check "one nodeset for each of 1035 middle nodes and 15 inner half-step nodes" {[llength $nodesets] == 1050}
+check "a middle node 70 mV below VDD" {[lsearch $nodesets ".nodeset v(u_8_255_mid)=\{vdd-0.07\}"] >= 0}
+check "half step node 0 at 7 mV below VDD, node 14 at 105 mV" {
+    [lsearch $nodesets ".nodeset v(half_0)=\{vdd-0.0070\}"] >= 0 && [lsearch $nodesets ".nodeset v(half_14)=\{vdd-0.1050\}"] >= 0}
+check "no nodeset on the half step's last node, which its ammeter ties to the line" {[lsearch -glob $nodesets "*v(half_15)*"] < 0}
+check "no nodeset on a drain" {[lsearch -glob $nodesets "*_drain)*"] < 0}
+check_error "a deck with no units fails" {model::units_nodesets "vdd vdd 0 3.3"} "*no inner nodes*"
+
 puts "raw files"
 set raw [model::read_raw [case model_raw_good.txt]]
 check "five vectors by lower-case name" {[dict keys $raw] eq {v(vdd) v(dref) i(vdummy_out) i(vhalf) i(vu_8_255)}}
