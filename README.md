@@ -275,10 +275,11 @@ early, and `make -s ctrl_bench` on a copy with its patch applied reports 11 fail
 
 where each bit's current is the sum of its own unit currents, and the output is
 OUT = V_zero - R_T * I_SUM. V_zero is the output with no current into SUM and R_T the output
-path's transimpedance. In calibration the feedback opens, SUM integrates I_SUM on C_int, and
-the comparator's decision at the strobe is 1 when the integrated voltage plus the comparator's
-offset falls below zero. With the feedback closed the output moves at most by the slew rate
-of its direction each 5 ns step and otherwise settles with the amplifier's time constant.
+path's transimpedance. In calibration the feedback opens and SUM integrates I_SUM on C_int,
+so the comparator's decision at the strobe is 1 when I_SUM lies below the current at which the
+calibration path's decision flips (I_offset). With the feedback closed the output moves at most
+by the slew rate of its direction each 5 ns step and otherwise settles with the amplifier's time
+constant.
 
 The `model` bench (`scripts/model_run.tcl`) takes every parameter from block runs at the run's
 own corner and seed, in the run's folder, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
@@ -289,11 +290,13 @@ own corner and seed, in the run's folder, through `$SIGNOFF_HEADER` and `$SIGNOF
 | M(trim) at all 64 codes, segment current | `benches/blocks/sink_gain.sp` on the sink |
 | R_T, V_zero | `benches/outpath.sp`, a sweep of the current into SUM over +-51.2 uA |
 | slew rates, time constant | `benches/blocks/outpath_step.sp`, current steps into SUM both ways |
+| I_offset | `benches/blocks/comparator_offset.sp`: the calibration path with its loads on SUM, a bisection of the current into SUM in 9 steps |
 
 It then runs the model in Icarus Verilog: the carry 511 to 512 before calibration at trim 32,
 the calibration, and all 1024 codes. It prints `inl_lsb` and `dnl_lsb` against the end-point
 line, `dnl_carry_lsb` after trim, `dnl_carry_raw_lsb` before it, `trim_code`, `ready_cycles` and
-`lsb_mv`. The locked `inl_model` row runs it at three corners with 20 seeds.
+`lsb_mv`, and `i_offset_na`. The locked `inl_model` row runs it at three corners with 20 seeds.
+A run takes about 50 s, of which the comparator's bisection takes about 30 s.
 
 The `transfer` bench holds the logic still at trim 32 and solves the operating point of the whole
 macro at 16 codes (0, 1, 2, 64, 255, 256, 384, 510, 511, 512, 513, 640, 767, 768, 1022 and
