@@ -95,7 +95,7 @@ T {Reference loop} 0 200 0 0 0.4 0.4 {}
 T {Cascode holds the ten reference units at DREF} 60 280 0 0 0.2 0.2 {}
 T {Cascoded 1 uA sink; 1.975 um centres the unit at 100 nA
 against the channel-length error of the VBN copy} 360 280 0 0 0.2 0.2 {}
-T {4.5 pF sets the loop's dominant pole, about 170 kHz UGB
+T {2.1 pF sets the loop's dominant pole, about 230 kHz UGB
 and 60 degrees with 55 pF on VGP. It sits on VDD so that
 VGP follows the supply above the loop bandwidth} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MCR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -113,19 +113,19 @@ C {lab_pin.sym} 280 520 0 0 {name=l51 lab=VBN}
 C {lab_pin.sym} 320 490 0 1 {name=l52 lab=sink}
 C {lab_pin.sym} 320 550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 520 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=55.0e-6 l=55.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=38.0e-6 l=38.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 600 430 0 1 {name=l56 lab=RC}
 T {Gate-line driver} 0 650 0 0 0.4 0.4 {}
-T {Source follower in its own well, 8 uA: pulls VGP down hard and up with 8 uA,
-and puts the second pole near 700 kHz against 55 pF of unit gates} 60 730 0 0 0.2 0.2 {}
+T {Source follower in its own well, 8 uA: pulls VGP down hard, and its load is a
+diode of 40 unit-sized devices, so the follower current follows VDD - VGP and not VBP} 60 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MSF l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l57 lab=RC}
 C {lab_pin.sym} 20 720 0 1 {name=l58 lab=VGP}
 C {lab_pin.sym} 20 780 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 20 750 0 1 {name=l60 lab=VGP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 750 0 0 {name=MCS l=2u w=2u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 750 0 0 {name=l61 lab=VBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 750 0 0 {name=MCS l=7u w=0.8u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 750 0 0 {name=l61 lab=VGP}
 C {lab_pin.sym} 320 720 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 320 780 0 1 {name=l63 lab=VGP}
 C {lab_pin.sym} 320 750 0 1 {name=l64 lab=VDD}
@@ -158,3 +158,16 @@ C {lab_pin.sym} 700 1030 0 1 {name=l80 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 800 970 0 1 {name=l81 lab=DREF}
 C {lab_pin.sym} 800 1030 0 1 {name=l82 lab=VSS}
+T {Supply feed-forward} 600 650 0 0 0.3 0.3 {}
+T {140 fF from VDD into the sink node hands RC the current that the ground
+capacitance of DREF (OTA inputs, wire) and the VBN ripple take from the
+reference branch, so the loop no longer copies it into the units} 900 650 0 0 0.2 0.2 {}
+T {0.64 pF from VGP to VSS cancels what the feed-forward leaves at 100 kHz,
+which is in phase with the supply (mostly the channel-length term of the
+VBN copy). It moves the loop's second pole by about 1 %} 900 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CK model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 720 0 1 {name=l93 lab=sink}
+C {lab_pin.sym} 700 780 0 1 {name=l94 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CV model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 720 0 1 {name=l95 lab=VGP}
+C {lab_pin.sym} 800 780 0 1 {name=l96 lab=VSS}
