@@ -95,8 +95,8 @@ T {Reference loop} 0 200 0 0 0.4 0.4 {}
 T {Cascode holds the ten reference units at DREF} 60 280 0 0 0.2 0.2 {}
 T {Cascoded 1 uA sink; 1.975 um centres the unit at 100 nA
 against the channel-length error of the VBN copy} 360 280 0 0 0.2 0.2 {}
-T {2.1 pF sets the loop's dominant pole, about 230 kHz UGB
-and 60 degrees with 55 pF on VGP. It sits on VDD so that
+T {3.0 pF sets the loop's dominant pole, about 175 kHz UGB
+and 68 degrees with 55 pF on VGP. It sits on VDD so that
 VGP follows the supply above the loop bandwidth} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MCR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l43 lab=VCP}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 280 520 0 0 {name=l51 lab=VBN}
 C {lab_pin.sym} 320 490 0 1 {name=l52 lab=sink}
 C {lab_pin.sym} 320 550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 520 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=38.0e-6 l=38.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=45.0e-6 l=45.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 600 430 0 1 {name=l56 lab=RC}
 T {Gate-line driver} 0 650 0 0 0.4 0.4 {}
