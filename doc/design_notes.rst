@@ -40,8 +40,62 @@ Unit current moves with the supply at 100 kHz
    were tried on that deck and neither is in the cell. A cascode on MNV (gate VG) cut the VCP
    and DREF ripple from 28 and 16 mV/V to 9 and 6 mV/V and left the output unchanged. An ideal
    20 pF from RC to VDD beside CC brought VDD - VGP to 6.2 mV/V and the rejection to 28.6 dB,
-   still short, and would move the loop's compensation that the ``pm_bias`` row holds. The end
-   codes stay on the pending list with these figures.
+   still short, and would move the loop's compensation that the ``pm_bias`` row holds.
+
+   The third attempt changed the cell. Ammeters in a copy of the tt deck at code 0 showed where
+   the ripple enters. The reference branch loses about 54 nA/V at 100 kHz into the ground capacitance of
+   DREF (31 nA/V in CW3, 8 nA/V in each OTA input), and the sink MNSC/MNS passes 26 nA/V, much
+   of it the VBN ripple that MPN copies from VBP. The loop copies these currents into the units
+   below its bandwidth, so more loop gain alone does not help. The 8 uA source MCS on VBP also
+   moved the follower's VSG. The out line loses a further 0.7 %/V at 100 kHz into the gates of
+   its switches, which sit at VSS, and the reference switches lose the same, so the loop cancels
+   that part only where it still has gain. The cell changed in three ways:
+
+   - MCS is a diode of 40 devices of 0.8/7 um on VGP, so the follower current follows VDD - VGP
+     and no longer VBP.
+   - CK, 140 fF of MIM (9.5 by 9.5 um) from VDD into the sink node, hands RC the current that
+     the DREF capacitance and the VBN ripple take from the reference branch.
+   - CV, 0.64 pF of MIM (20.6 by 20.6 um) from VGP to VSS, cancels the residue that is in phase
+     with the supply at 100 kHz. Most of that residue is the channel-length term of MPN, which
+     also sets the low-frequency floor of about 49 dB.
+
+   CC went from 4.5 to 3.0 pF (45 by 45 um), which leaves 66 degrees or more of margin. The MIM
+   area falls from 3025 to about 2540 um2. With CC at 2.1 pF the rejection was alike, but the
+   ``nodesets`` ramp at ss_cold stopped, as described in the next note.
+   ``signoff sim signoff/thedra.toml psrr --corner tt`` (and likewise ss_cold and ff_hot) gives:
+
+   =====================  ========  ========  ========
+   figure                 tt        ss_cold   ff_hot
+   =====================  ========  ========  ========
+   code 0 (dB)            53.9      50.7      45.7
+   code 1023 (dB)         56.0      48.6      47.1
+   code 512 (dB)          64.1      63.5      64.3
+   ``pm_bias`` (deg)      68.3      70.2      66.0
+   ``start_us`` (us)      3.74      4.72      2.87
+   =====================  ========  ========  ========
+
+   ``pm_bias`` comes from the ``gateline`` bench and ``start_us`` from ``startup``, each at the
+   same corner. The ``stability`` rows hold at the three corners (``pm_amp_cal`` 60.4 degrees
+   at tt). At tt, ``calibrate --samples 0`` gives trim code 32 and a carry of +0.014 LSB, and
+   ``mirror_trim --samples 0`` gives trim steps from 0.247 to 0.250 LSB. CK and CV were sized
+   on the tt deck with CC at 2.1 pF, so the null sits near 100 kHz at tt and the margin is
+   smaller at the other corners. Away from 100 kHz the tt deck at code 0 gives 49.0 dB at
+   10 kHz, 37.8 dB at 178 kHz and 23.7 dB at 1 MHz, against 40.5, 15.7 and 20.6 dB before.
+   The psrr, gateline and stability benches still converge without gmin stepping, using the
+   nodesets written for the previous cell.
+   ``make crossings`` was not run again, so ``doc/crossings.rst`` still shows the previous
+   cell's rejection at the crossing corners.
+
+Nodeset ramp stops at ss_cold after the bias change
+   After the third supply-rejection change, ``make nodesets`` stops at ss_cold. The
+   ``nodesets`` transient ends with "timestep too small" at 6.73 us in the states 512 and
+   cal (at 6.2 to 6.3 us in the states 0 and cal with CC at 2.1 pF). tt and ff_hot complete.
+   Saving every node of the 2.1 pF run at code 0 showed D2 rising out of 0 V. It doubled about
+   every 30 ns at the stop while D1 fell from 0.46 to 0.44 V, so the mirror loop was still
+   leaving its railed state as the segment current arrived. The bias now starts sooner
+   (``start_us`` 4.72 us at ss_cold against 7.36 us before), which probably moves that step
+   into the run. The ``startup`` bench completes at every corner. The stop is not cured, and
+   ``benches/nodesets.spice`` still holds the nodesets of the previous cell.
 
 Sink mirror
 -----------

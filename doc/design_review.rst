@@ -269,6 +269,9 @@ could not fail. Figures are from the schematic unless the row says otherwise.
    * - R28
      - Rejection at codes 0 and 1023 was 21 to 26 dB, against the 40 dB budget of R8.
      - moderate
-     - Not met. The gate line loses its hold on VDD at 100 kHz, where its loop runs out of gain.
-     - Rows ``psrr_code0`` and ``psrr_code1023`` print 21.8, 20.8 and 22.7 dB at tt, ss_cold
-       and ff_hot and stay in ``signoff/pending``.
+     - The follower's load is a diode on VGP, 140 fF from VDD into the reference sink feeds
+       back the current that DREF's ground capacitance and the VBN ripple take, and 0.64 pF from
+       VGP to VSS cancels the in-phase residue at 100 kHz (see the design notes).
+     - Rows ``psrr_code0`` and ``psrr_code1023`` print 53.9 and 56.0 dB at tt, 50.7 and
+       48.6 dB at ss_cold, and 45.7 and 47.1 dB at ff_hot (``signoff sim signoff/thedra.toml
+       psrr`` at each corner).
