@@ -81,8 +81,8 @@ Unit current moves with the supply at 100 kHz
    on the tt deck with CC at 2.1 pF, so the null sits near 100 kHz at tt and the margin is
    smaller at the other corners. Away from 100 kHz the tt deck at code 0 gives 49.0 dB at
    10 kHz, 37.8 dB at 178 kHz and 23.7 dB at 1 MHz, against 40.5, 15.7 and 20.6 dB before.
-   The psrr, gateline and stability benches still converge without gmin stepping, using the
-   nodesets written for the previous cell.
+   The psrr, gateline, stability and transfer benches converge without gmin stepping at the
+   three corners on the nodesets written again for this cell (next note).
    ``make crossings`` was not run again, so ``doc/crossings.rst`` still shows the previous
    cell's rejection at the crossing corners.
 
@@ -94,8 +94,12 @@ Nodeset ramp stops at ss_cold after the bias change
    every 30 ns at the stop while D1 fell from 0.46 to 0.44 V, so the mirror loop was still
    leaving its railed state as the segment current arrived. The bias now starts sooner
    (``start_us`` 4.72 us at ss_cold against 7.36 us before), which probably moves that step
-   into the run. The ``startup`` bench completes at every corner. The stop is not cured, and
-   ``benches/nodesets.spice`` still holds the nodesets of the previous cell.
+   into the run. The ``startup`` bench completes at every corner. Unlike the macro benches,
+   the nodesets bench held VREF at half the final supply from the first instant, so VREF sat
+   1.5 V above VDD early in the ramp and drove the reference inputs and the C_int path from
+   above the rail. VREF now ramps with VDD in that bench, as on the chip (a PWL that only the
+   transient reads; the static benches still see it as DC). ``make nodesets`` then completes at
+   the three corners in 65 s and the file is written again.
 
 Sink mirror
 -----------
