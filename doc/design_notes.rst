@@ -443,3 +443,13 @@ Comparator threshold on an unloaded summing node
    (``signoff sim signoff/thedra.toml model --corner tt --samples 0``, likewise ss_cold) and +0.62
    nA at ff_hot (the same deck run by hand at that corner), below 0.01 LSB. Note that any change
    to the capacitance at SUM moves this threshold, so rerun the model bench after it.
+
+Model's units deck off its solution after the bias change
+   After the supply-rejection change to the bias cell, the units deck at ss_cold converged
+   without gmin stepping to a point with the segment's current at -9.2 uA, and the model bench
+   stopped on it (``signoff sim signoff/thedra.toml model --corner ss_cold --samples 0``). Its
+   bias nodesets were straight lines in the supply over six nodes, and the cell's new inner
+   nodes had none. The units deck, the output path bench and the step bench now set every node
+   of the bias cell from the static benches' nodesets, quadratic through the three corners. The
+   same run then gives a segment current of 51.16 uA and trim 32, and the step bench at ss_cold
+   no longer reports a singular matrix at the bias cell's sink node or steps gmin.
