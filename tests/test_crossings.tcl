@@ -2,11 +2,9 @@
 # Crossing run tests
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here checks.tcl]
 source [file join $here .. scripts crossings.tcl]
 set cases [file join $here cases]
-
-set passed 0
-set failed 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
@@ -16,21 +14,6 @@ proc check {name condition} {
         incr ::failed
         puts "FAIL  $name: [uplevel 1 [list subst $condition]]"
     }
-}
-
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr ::passed
-            puts "pass  $name (error: $message)"
-            return
-        }
-        incr ::failed
-        puts "FAIL  $name: wrong error: $message"
-        return
-    }
-    incr ::failed
-    puts "FAIL  $name: no error"
 }
 
 proc row_named {rows name} {

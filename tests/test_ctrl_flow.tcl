@@ -2,36 +2,9 @@
 # Flow report reader tests
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here checks.tcl]
 source [file join $here .. flow reports.tcl]
 set cases [file join $here cases]
-
-set passed 0
-set failed 0
-
-proc check_equal {name value expected} {
-    if {$value == $expected} {
-        incr ::passed
-        puts "pass  $name ($value)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: $value, expected $expected"
-    }
-}
-
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr ::passed
-            puts "pass  $name (error: $message)"
-            return
-        }
-        incr ::failed
-        puts "FAIL  $name: wrong error: $message"
-        return
-    }
-    incr ::failed
-    puts "FAIL  $name: no error"
-}
 
 proc case {name} {
     return [file join $::cases $name]

@@ -2,50 +2,13 @@
 # Model tests
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here checks.tcl]
 set root [file dirname $here]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts model.tcl]
 set cases [file join $here cases]
 set work [file join $root build test_model]
 file mkdir $work
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: $condition"
-    }
-}
-
-proc check_near {name value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        incr ::passed
-        puts "pass  $name ($value)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: $value, expected $expected within $tolerance"
-    }
-}
-
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr ::passed
-            puts "pass  $name (error: $message)"
-            return
-        }
-        incr ::failed
-        puts "FAIL  $name: wrong error: $message"
-        return
-    }
-    incr ::failed
-    puts "FAIL  $name: no error"
-}
 
 proc case {name} {
     return [file join $::cases $name]

@@ -2,46 +2,9 @@
 # Plot data tests
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here checks.tcl]
 source [file join $here .. doc plots plots.tcl]
 set cases [file join $here cases]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: $condition"
-    }
-}
-
-proc check_near {name value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        incr ::passed
-        puts "pass  $name ($value)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: $value, expected $expected within $tolerance"
-    }
-}
-
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr ::passed
-            puts "pass  $name (error: $message)"
-            return
-        }
-        incr ::failed
-        puts "FAIL  $name: wrong error: $message"
-        return
-    }
-    incr ::failed
-    puts "FAIL  $name: no error"
-}
 
 # row of a table whose first column is nearest to a value
 proc row_at {rows value} {
