@@ -177,8 +177,9 @@ proc figures::psrr {data frequency} {
     return [expr {-20.0 * log10($gain)}]
 }
 
-# Phase margin of one loop from the voltage run (ret_re ret_im fwd_re fwd_im) and the current run (probe_re probe_im)
-proc figures::loop_margin {voltage current} {
+# Loop gain of one loop at each frequency from the voltage run (ret_re ret_im fwd_re fwd_im)
+# and the current run (probe_re probe_im), as lists of frequencies, real and imaginary parts
+proc figures::loop_response {voltage current} {
     set frequencies [dict get $voltage scale]
     if {[dict get $current scale] ne $frequencies} { error "figures: the two runs have different frequencies" }
     set real {}
@@ -189,7 +190,12 @@ proc figures::loop_margin {voltage current} {
         lappend real $re
         lappend imaginary $im
     }
-    return [measure::phase_margin $frequencies $real $imaginary]
+    return [list $frequencies $real $imaginary]
+}
+
+# Phase margin of one loop from its two injection runs
+proc figures::loop_margin {voltage current} {
+    return [measure::phase_margin {*}[loop_response $voltage $current]]
 }
 
 # Figures of the transfer bench from its table of code and volts: the worst INL against the

@@ -111,17 +111,7 @@ proc plots::bode_rows {frequencies real imaginary} {
 
 # Loop gain of one state from the voltage and current injection runs of the stability bench
 proc plots::loop_rows {voltage current} {
-    set frequencies [dict get $voltage scale]
-    if {[dict get $current scale] ne $frequencies} { error "plots: the two injection runs have different frequencies" }
-    set real {}
-    set imaginary {}
-    foreach ar [dict get $voltage ret_re] ai [dict get $voltage ret_im] br [dict get $voltage fwd_re] bi [dict get $voltage fwd_im] \
-            cr [dict get $current probe_re] ci [dict get $current probe_im] {
-        lassign [measure::loop_gain [list $ar $ai] [list $br $bi] [list $cr $ci]] re im
-        lappend real $re
-        lappend imaginary $im
-    }
-    return [bode_rows $frequencies $real $imaginary]
+    return [bode_rows {*}[figures::loop_response $voltage $current]]
 }
 
 proc plots::gnuplot {script settings} {
