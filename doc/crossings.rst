@@ -206,42 +206,42 @@ Bench ``mirror_trim``
      - no row
    * - ``ugb``
      - \-
-     - 3.1187e+06
-     - 3.3968e+06
-     - 2.2541e+06
-     - 2.7135e+06
-     - 3.7365e+06
-     - 2.4812e+06
-     - 3.6958e+06
-     - 2.4548e+06
-     - 2.3725e+06
-     - 3.9216e+06
+     - 3.1173e+06
+     - 3.3951e+06
+     - 2.2528e+06
+     - 2.7125e+06
+     - 3.7351e+06
+     - 2.48e+06
+     - 3.6945e+06
+     - 2.4536e+06
+     - 2.3712e+06
+     - 3.9205e+06
      - no row
    * - ``pm_mirror_deg``
      - \-
-     - 70.797
-     - 71.198
-     - 72.872
-     - 70.401
-     - 69.855
-     - 71.612
-     - 70.084
-     - 71.809
-     - 72.467
-     - 68.912
+     - 70.854
+     - 71.252
+     - 72.921
+     - 70.46
+     - 69.914
+     - 71.668
+     - 70.141
+     - 71.862
+     - 72.518
+     - 68.973
      - no row
    * - ``ugb_mhz``
      - \-
-     - 3.1187
-     - 3.3967
-     - 2.2541
-     - 2.7135
-     - 3.7365
-     - 2.4812
-     - 3.6959
-     - 2.4548
-     - 2.3725
-     - 3.9216
+     - 3.1173
+     - 3.3951
+     - 2.2528
+     - 2.7125
+     - 3.7351
+     - 2.48
+     - 3.6945
+     - 2.4536
+     - 2.3712
+     - 3.9205
      - no row
    * - ``m_units_0``
      - \-
@@ -334,11 +334,11 @@ Bench ``outpath``
      - 0.016912
      - 0.011267
      - 0.037351
-     - 0.11672
+     - 0.11674
      - 0.011581
      - 0.073011
      - 0.012902
-     - 0.050187
+     - 0.050189
      - 0.077118
      - 0.012493
      - met
@@ -347,11 +347,11 @@ Bench ``outpath``
      - -0.016912
      - -0.011267
      - -0.037351
-     - -0.11672
+     - -0.11674
      - -0.011581
      - -0.073011
      - -0.012902
-     - -0.050187
+     - -0.050189
      - -0.077118
      - -0.012493
      - no row
@@ -417,42 +417,42 @@ Bench ``gateline``
      - verdict
    * - ``pm_bias_deg`` (``pm_bias``)
      - at least 45 deg
-     - 60.76
-     - 63.084
-     - 63.507
-     - 58.049
-     - 60.153
-     - 60.604
-     - 60.826
-     - 61.268
-     - 62.177
-     - 58.984
+     - 68.261
+     - 70.22
+     - 70.519
+     - 65.96
+     - 67.777
+     - 68.137
+     - 68.349
+     - 68.692
+     - 69.485
+     - 66.771
      - met
    * - ``pm_vgp_zero_deg``
      - \-
-     - 60.76
-     - 63.084
-     - 63.507
-     - 58.049
-     - 60.153
-     - 60.604
-     - 60.826
-     - 61.268
-     - 62.177
-     - 58.984
+     - 68.261
+     - 70.22
+     - 70.519
+     - 65.96
+     - 67.777
+     - 68.137
+     - 68.349
+     - 68.692
+     - 69.485
+     - 66.771
      - no row
    * - ``ugf_vgp_zero_khz``
      - \-
-     - 170.63
-     - 180.22
-     - 126.67
-     - 154.28
-     - 200.33
-     - 140.66
-     - 196.92
-     - 138.34
-     - 131.21
-     - 212.47
+     - 175.37
+     - 183.6
+     - 128.95
+     - 159.78
+     - 205.97
+     - 144.41
+     - 202.11
+     - 141.85
+     - 134.09
+     - 219.38
      - no row
 
 Bench ``switch_charge``
@@ -870,46 +870,45 @@ Bench ``psrr``
      - verdict
    * - ``psrr_db`` (``psrr``)
      - at least 40 dB
-     - 53.123
-     - 52.891
-     - 50.572
-     - 52.733
-     - 54.003
-     - 51.599
-     - 53.871
-     - 51.498
-     - 50.357
-     - 55.329
+     - 64.101
+     - 63.464
+     - 65.219
+     - 64.324
+     - 63.769
+     - 64.787
+     - 63.319
+     - 64.257
+     - 64.932
+     - 64.174
      - met
    * - ``psrr_code0_db`` (``psrr_code0``)
      - at least 40 dB
-     - 20.764
-     - 19.755
-     - 19.473
-     - 21.412
-     - 20.784
-     - 20.314
-     - 20.839
-     - 20.413
-     - 19.501
-     - 22.002
-     - missed at every corner, pending
+     - 53.86
+     - 50.73
+     - 43.581
+     - 43.122
+     - 55.284
+     - 47.428
+     - 56.142
+     - 47.414
+     - 44.686
+     - 43.211
+     - met
    * - ``psrr_code1023_db`` (``psrr_code1023``)
      - at least 40 dB
-     - 20.868
-     - 19.854
-     - 19.564
-     - 21.517
-     - 20.887
-     - 20.413
-     - 20.947
-     - 20.515
-     - 19.589
-     - 22.111
-     - missed at every corner, pending
+     - 56.038
+     - 48.612
+     - 43.751
+     - 44.434
+     - 62.767
+     - 49.652
+     - 65.951
+     - 49.685
+     - 43.909
+     - 44.307
+     - met
 
 Missed rows and failed runs
 ---------------------------
 
-* ``psrr_code0`` (at least 40 dB) is missed at every corner, pending. The worst value is 19.473 dB at ``ss_hot``.
-* ``psrr_code1023`` (at least 40 dB) is missed at every corner, pending. The worst value is 19.564 dB at ``ss_hot``.
+Every run gave its figures, and every row is met at every corner above.
