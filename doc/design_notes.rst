@@ -453,3 +453,17 @@ Model's units deck off its solution after the bias change
    of the bias cell from the static benches' nodesets, quadratic through the three corners. The
    same run then gives a segment current of 51.16 uA and trim 32, and the step bench at ss_cold
    no longer reports a singular matrix at the bias cell's sink node or steps gmin.
+
+Calibration stopped in the supply ramp at ss_cold, seed 3
+   The CI run after the supply-rejection change stopped one of its 15 calibration runs
+   (ss_cold, seed 3) at 3.87 us, with VDD at 2.3 V, on "timestep too small" at node ``ibias``.
+   At that instant the level shifters of T5 and FS, whose reset level is high, resolve from
+   their low power-up state, because at ss and -40 C their input devices only win at a VDDL of
+   0.84 V. Newton then failed to converge at the IBIAS pin, which at the source of the bias
+   cascode sees only the 1 pF of its load, and any small change to the circuit or the time step
+   let the same run through. The bias cell now has 0.5 pF of MIM on IBIAS beside the pin's own
+   load, and ``signoff sim signoff/thedra.toml calibrate --corner ss_cold --samples 5`` completes
+   all five seeds with the carry from -0.168 to +0.042 LSB. The pin capacitance moves the
+   end-code rejection at 100 kHz (``psrr`` bench) to 47.5, 52.2 and 42.7 dB at code 0 and 49.9,
+   54.5 and 43.8 dB at code 1023 at tt, ss_cold and ff_hot, and ``pm_bias`` stays at 68.3, 70.2
+   and 66.0 degrees.

@@ -171,3 +171,9 @@ C {lab_pin.sym} 700 780 0 1 {name=l94 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CV model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 720 0 1 {name=l95 lab=VGP}
 C {lab_pin.sym} 800 780 0 1 {name=l96 lab=VSS}
+T {Pin filter} 600 1400 0 0 0.3 0.3 {}
+T {0.5 pF beside the pin's own load filters IBIAS, a high-impedance node at
+the cascode's source} 900 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1500 0 0 {name=CI model=cap_cmim w=18.0e-6 l=18.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1470 0 1 {name=l97 lab=IBIAS}
+C {lab_pin.sym} 700 1530 0 1 {name=l98 lab=VSS}
