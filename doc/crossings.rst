@@ -206,42 +206,42 @@ Bench ``mirror_trim``
      - no row
    * - ``ugb``
      - \-
-     - 3.1173e+06
-     - 3.3951e+06
-     - 2.2528e+06
-     - 2.7125e+06
-     - 3.7351e+06
-     - 2.48e+06
-     - 3.6945e+06
-     - 2.4536e+06
-     - 2.3712e+06
-     - 3.9205e+06
+     - 3.1179e+06
+     - 3.3958e+06
+     - 2.2534e+06
+     - 2.7128e+06
+     - 3.7356e+06
+     - 2.4804e+06
+     - 3.695e+06
+     - 2.4541e+06
+     - 2.3718e+06
+     - 3.9209e+06
      - no row
    * - ``pm_mirror_deg``
      - \-
-     - 70.854
-     - 71.252
-     - 72.921
-     - 70.46
-     - 69.914
-     - 71.668
-     - 70.141
-     - 71.862
-     - 72.518
-     - 68.973
+     - 70.837
+     - 71.236
+     - 72.906
+     - 70.444
+     - 69.898
+     - 71.652
+     - 70.125
+     - 71.847
+     - 72.503
+     - 68.957
      - no row
    * - ``ugb_mhz``
      - \-
-     - 3.1173
-     - 3.3951
-     - 2.2528
-     - 2.7125
-     - 3.7351
-     - 2.48
-     - 3.6945
-     - 2.4536
-     - 2.3712
-     - 3.9205
+     - 3.1178
+     - 3.3958
+     - 2.2534
+     - 2.7128
+     - 3.7356
+     - 2.4804
+     - 3.695
+     - 2.4541
+     - 2.3718
+     - 3.9209
      - no row
    * - ``m_units_0``
      - \-
@@ -417,40 +417,40 @@ Bench ``gateline``
      - verdict
    * - ``pm_bias_deg`` (``pm_bias``)
      - at least 45 deg
-     - 68.261
-     - 70.22
-     - 70.519
-     - 65.96
-     - 67.777
-     - 68.137
-     - 68.349
-     - 68.692
-     - 69.485
-     - 66.771
+     - 68.259
+     - 70.218
+     - 70.518
+     - 65.959
+     - 67.775
+     - 68.135
+     - 68.347
+     - 68.69
+     - 69.483
+     - 66.769
      - met
    * - ``pm_vgp_zero_deg``
      - \-
-     - 68.261
-     - 70.22
-     - 70.519
-     - 65.96
-     - 67.777
-     - 68.137
-     - 68.349
-     - 68.692
-     - 69.485
-     - 66.771
+     - 68.259
+     - 70.218
+     - 70.518
+     - 65.959
+     - 67.775
+     - 68.135
+     - 68.347
+     - 68.69
+     - 69.483
+     - 66.769
      - no row
    * - ``ugf_vgp_zero_khz``
      - \-
      - 175.37
-     - 183.6
+     - 183.59
      - 128.95
      - 159.78
      - 205.97
      - 144.41
      - 202.11
-     - 141.85
+     - 141.84
      - 134.09
      - 219.38
      - no row
@@ -870,42 +870,42 @@ Bench ``psrr``
      - verdict
    * - ``psrr_db`` (``psrr``)
      - at least 40 dB
-     - 64.101
-     - 63.464
-     - 65.219
-     - 64.324
-     - 63.769
-     - 64.787
-     - 63.319
-     - 64.257
-     - 64.932
-     - 64.174
+     - 63.899
+     - 63.303
+     - 64.667
+     - 64.034
+     - 63.629
+     - 64.39
+     - 63.178
+     - 63.865
+     - 64.403
+     - 64.016
      - met
    * - ``psrr_code0_db`` (``psrr_code0``)
      - at least 40 dB
-     - 53.86
-     - 50.73
-     - 43.581
-     - 43.122
-     - 55.284
-     - 47.428
-     - 56.142
-     - 47.414
-     - 44.686
-     - 43.211
+     - 47.543
+     - 52.216
+     - 42.734
+     - 40.657
+     - 46.75
+     - 43.181
+     - 47.185
+     - 43.423
+     - 46.405
+     - 40.803
      - met
    * - ``psrr_code1023_db`` (``psrr_code1023``)
      - at least 40 dB
-     - 56.038
-     - 48.612
-     - 43.751
-     - 44.434
-     - 62.767
-     - 49.652
-     - 65.951
-     - 49.685
-     - 43.909
-     - 44.307
+     - 49.911
+     - 54.478
+     - 43.638
+     - 41.652
+     - 48.943
+     - 44.668
+     - 49.643
+     - 45.048
+     - 46.47
+     - 41.691
      - met
 
 Missed rows and failed runs
