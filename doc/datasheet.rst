@@ -302,231 +302,239 @@ marked "not judged" lies outside the corners of its row.
    * - ``dnl_carry``
      - within +-0.5 LSB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - -0.077 to +0.089
+     - -0.168 to +0.042
+     - -0.162 to +0.049
      - DNL from code 511 to 512 after calibration, 5 seeds
    * - ``ready``
      - at most 80 cycles
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 61.5
+     - 61.5
+     - 61.5
      - 5 seeds
    * - ``settle``
      - at most 5 us
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 1.62 / 1.10
+     - 1.85 / 0.98
+     - 0.86 / 1.04
      - Code 0 to 1023, to 1 LSB, at -40 C and 125 C
    * - ``settle_stretch``
      - at most 2 us
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 1.62 / 1.10
+     - 1.85 / 0.98
+     - 0.86 / 1.04
      - Stretch goal, gates nothing
    * - ``span_typical``
      - 2.0255 to 2.0665 V
      - schematic, extracted sink
-     - ``..``
+     - 2.0434
      - not judged
      - not judged
      - Code 0 to code 1023
    * - ``end_linearity``
      - at most 1 LSB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 0.016 / 0.029
+     - 0.021 / 0.038
+     - 0.011 / 0.019
      - Codes 0 and 1023 against the line through two codes of their half, at -40 C and 125 C
    * - ``psrr``
      - at least 40 dB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 63.9
+     - 63.3
+     - 64.0
      - VDD to OUT at 100 kHz, code 512
    * - ``pm_amp``
      - at least 55 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 95.4
+     - 96.3
+     - 94.2
      - Output amplifier with 10 pF, worst of codes 0, 512 and 1023
    * - ``pm_out``
      - at least 45 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 88.2
+     - 88.5
+     - 87.9
      - Out-line cascode loop, codes 0 and 1023
    * - ``pm_dump``
      - at least 45 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 89.4
+     - 89.5
+     - 89.3
      - Dump-line cascode loop, code 0
    * - ``pm_segment``
      - at least 45 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 89.6
+     - 89.7
+     - 89.5
      - Segment cascode loop, code 0
    * - ``pm_mirror``
      - at least 45 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 70.7
+     - 71.1
+     - 70.1
      - Sink-mirror cascode loop, code 0
    * - ``startup``
      - at most 20 us
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 3.78
+     - 4.82
+     - 2.51
      - From the end of the supply ramp to OUT within 1 LSB, codes 512 and 0, both supply orders
    * - ``idd``
      - at most 500 uA
      - schematic, extracted sink
-     - ``..``
+     - 178.6
      - not judged
      - not judged
      - VDD current at code 512 after calibration
    * - ``inl_model``
      - at most 1.0 LSB
      - model
-     - ``..``
-     - ``..``
-     - ``..``
+     - 0.109 to 0.218
+     - 0.111 to 0.252
+     - 0.085 to 0.183
      - Worst INL against the end-point line over all 1024 codes after calibration, 20 seeds
    * - ``inl_model_stretch``
      - at most 0.5 LSB
      - model
-     - ``..``
-     - ``..``
-     - ``..``
+     - 0.109 to 0.218
+     - 0.111 to 0.252
+     - 0.085 to 0.183
      - Stretch goal, 20 seeds, gates nothing
    * - ``agreement``
      - at most 1.0 LSB
      - model and schematic
-     - ``..``
+     - 0.016
      - not judged
      - not judged
      - Largest difference at 16 codes, both at trim 32 with the logic held still
    * - ``ctrl_bench``
      - 0 failures
      - model and RTL
-     - ``..``
+     - 0
      - not judged
      - not judged
      - Self-checking bench of the controller around the model in Icarus
    * - ``ctrl_reset``
      - 0 unknown outputs
      - RTL
-     - ``..``
+     - 0
      - not judged
      - not judged
      - Reset test in Icarus
    * - ``ctrl_route``
      - 0 violations
      - routed controller
-     - ``..``
+     - 0
      - not judged
      - not judged
      - Stock OpenROAD flow
    * - ``ctrl_setup``
      - at least 0 ns
      - routed controller
-     - ``..``
+     - 198.56
      - not judged
      - not judged
      - Worst of the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, 5 % derate
    * - ``ctrl_hold``
      - at least 0 ns
      - routed controller
-     - ``..``
+     - 0.101
      - not judged
      - not judged
      - As ``ctrl_setup``
    * - ``ready_error``
      - within +-1 LSB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - -0.0003 to +0.0002
+     - -0.0002 to +0.0004
+     - -0.0019 to +0.0003
      - Project row. OUT at READY against the settled output at code 0, 5 seeds
    * - ``trim_code``
      - 4 to 59
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 31 to 34
+     - 30 to 35
+     - 30 to 33
      - Project row. Trim code after calibration, 5 seeds
    * - ``trim_step_max``
      - at most 0.35 LSB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 0.256 to 0.267
+     - 0.255 to 0.267
+     - 0.259 to 0.268
      - Project row. Largest trim step over the 64 codes, 5 seeds
    * - ``trim_step_min``
      - at least 0.15 LSB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 0.213 to 0.241
+     - 0.209 to 0.238
+     - 0.221 to 0.246
      - Project row. Smallest trim step over the 64 codes, 5 seeds
    * - ``pm_bias``
      - at least 45 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 68.3
+     - 70.2
+     - 66.0
      - Project row. Gate-line driver with the whole VGP load
    * - ``pm_amp_cal``
      - at least 55 deg
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 60.4
+     - 60.9
+     - 60.8
      - Project row. Output amplifier with C_int on SUM, calibration closed phase
    * - ``outpath_inl``
      - at most 0.2 LSB
      - schematic
-     - ``..``
-     - ``..``
-     - ``..``
+     - 0.017
+     - 0.011
+     - 0.090
      - Project row. Amplifier and feedback alone, +-51.2 uA into SUM
    * - ``psrr_code0``
      - at least 40 dB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 47.5
+     - 52.2
+     - 42.7
      - Project row. VDD to OUT at 100 kHz, code 0
    * - ``psrr_code1023``
      - at least 40 dB
      - schematic, extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 49.9
+     - 54.5
+     - 43.8
      - Project row. VDD to OUT at 100 kHz, code 1023
+   * - ``transfer_inl``
+     - at most 0.5 LSB
+     - schematic, extracted sink
+     - 0.025
+     - not judged
+     - not judged
+     - Project row. INL at the 16 codes of ``transfer`` at trim 32, before calibration
    * - ``sink_gain``
      - 511.5 to 512.5 units
      - extracted sink
-     - ``..``
-     - ``..``
-     - ``..``
+     - 512.02
+     - 511.96
+     - 512.14
      - Project row of the drawn sink. Mirror gain at trim code 32 with 513 input units
 
-The figures will be filled in from the report of the final CI run (``signoff run`` on each
-configuration). The controller's flow times its own slow and fast corners in one run, so its
-figures stand in the tt column.
+The figures come from one CI run on a clean clone on 2026-12-25 (``signoff run
+signoff/thedra.toml`` and ``signoff run signoff/sink.toml``), which ended SIGNOFF PASS for both.
+The controller's flow times its own slow and fast corners in one run, so its figures stand in
+the tt column.
 
 Plots
 -----
@@ -570,10 +578,10 @@ with the extracted sink, as the sign-off runs do. No plot shows mismatch, ss_col
 
    Rejection of a ripple on VDD at OUT, at codes 0, 512 and 1023. Run: ``signoff sim
    signoff/thedra.toml psrr --corner tt --samples 0 --out build/plots/psrr``, nominal devices at
-   tt. At 100 kHz code 512 gives 64.1 dB, and codes 0 and 1023 give 53.9 and 56.0 dB. At the end
+   tt. At 100 kHz code 512 gives 63.9 dB, and codes 0 and 1023 give 47.5 and 49.9 dB. At the end
    codes the rejection rests on a cancellation in the bias cell that is tuned near 100 kHz, so
-   it peaks near 80 kHz, falls to about 49 dB at low frequency and drops below 40 dB above about
-   160 kHz. Ripple on VDD above that frequency must be filtered on the chip if the end codes
+   it peaks near 70 kHz, falls to about 49 dB at low frequency and drops below 40 dB above about
+   140 kHz. Ripple on VDD above that frequency must be filtered on the chip if the end codes
    set a threshold.
 
 .. figure:: plots/loop_gain.png

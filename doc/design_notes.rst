@@ -75,7 +75,8 @@ Unit current moves with the supply at 100 kHz
    =====================  ========  ========  ========
 
    ``pm_bias`` comes from the ``gateline`` bench and ``start_us`` from ``startup``, each at the
-   same corner. The ``stability`` rows hold at the three corners (``pm_amp_cal`` 60.4 degrees
+   same corner. The filter on IBIAS that was added later (see the note on the calibration that
+   stopped in the ramp) moved the end-code figures to between 42.7 and 54.5 dB. The ``stability`` rows hold at the three corners (``pm_amp_cal`` 60.4 degrees
    at tt). At tt, ``calibrate --samples 0`` gives trim code 32 and a carry of +0.014 LSB, and
    ``mirror_trim --samples 0`` gives trim steps from 0.247 to 0.250 LSB. CK and CV were sized
    on the tt deck with CC at 2.1 pF, so the null sits near 100 kHz at tt and the margin is

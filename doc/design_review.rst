@@ -79,7 +79,8 @@ Findings on the first plan
      - A model with a nominal Rf misses the output by 2.6 LSB at code 0 for a 0.5 % gain error.
      - moderate
      - The model takes the transimpedance and the output at code 512 from block runs.
-     - ``agreement`` at 16 codes including 0 and 1023 (pending).
+     - ``agreement`` at 16 codes including 0 and 1023: 0.016 LSB at tt in the CI run, where
+       the worst code is 0.
    * - R10
      - At 3.6 V the HV gates see more than the 3.3 V rating at 27 C.
      - moderate
@@ -129,9 +130,9 @@ Cases from the second review
      - The settling row on the schematic can pass while the extracted mirror, trim and OTA
        slow the step past 5 us.
      - serious
-     - The drawn block's configuration will run ``fullscale`` with the extracted mirror at every
-       corner and hold ``settle_us`` to 5 us.
-     - Pending until the layout exists.
+     - Every macro bench simulates the sink extracted from its layout, so the locked
+       ``settle`` row holds the extracted mirror, trim and OTA at every corner.
+     - ``fullscale`` in the CI run: at most 1.85 us (ss_cold, -40 C) with the extracted sink.
    * - S4
      - No row checks that OUT is valid when READY rises.
      - serious
@@ -215,7 +216,8 @@ could not fail. Figures are from the schematic unless the row says otherwise.
      - serious
      - ``transfer`` runs the 16 codes at tt only. The output path's linearity at every corner
        comes from ``outpath``.
-     - Pending with the model.
+     - In the CI run ``transfer`` takes 25 s and ``agreement`` (the same deck and the model's
+       block runs) 36 s at tt.
    * - R19
      - Measures that pick a worst were tested in one order only.
      - moderate
@@ -257,8 +259,9 @@ could not fail. Figures are from the schematic unless the row says otherwise.
    * - R25
      - The unit's sigma with the kit's width term is 0.78 % against the 0.74 % of the INL budget.
      - moderate
-     - The unit stays at 11.2 um2. The INL stretch row carries the difference.
-     - Pending with the model (INL over 20 seeds).
+     - The unit stays at 11.2 um2. The INL stretch row would carry the difference.
+     - ``model`` over 20 seeds at three corners in the CI run: INL from 0.085 to 0.252 LSB,
+       so the stretch row of 0.5 LSB is met as well.
    * - R26
      - The XSPICE bridges map an unknown level to a valid one, and the reset test sampled after
        the first clock.
@@ -278,7 +281,8 @@ could not fail. Figures are from the schematic unless the row says otherwise.
      - moderate
      - The follower's load is a diode on VGP, 140 fF from VDD into the reference sink feeds
        back the current that DREF's ground capacitance and the VBN ripple take, and 0.64 pF from
-       VGP to VSS cancels the in-phase residue at 100 kHz (see the design notes).
-     - Rows ``psrr_code0`` and ``psrr_code1023`` print 53.9 and 56.0 dB at tt, 50.7 and
-       48.6 dB at ss_cold, and 45.7 and 47.1 dB at ff_hot (``signoff sim signoff/thedra.toml
-       psrr`` at each corner).
+       VGP to VSS cancels the in-phase residue at 100 kHz (see the design notes). The
+       cancellation is tuned near 100 kHz, and the end codes fall below 40 dB above about
+       140 kHz, as the datasheet states.
+     - Rows ``psrr_code0`` and ``psrr_code1023`` at three corners (CI run; figures in the
+       README), and the crossing runs, whose lowest figure is 40.7 dB at ff, 3.0 V and 125 C.

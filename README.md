@@ -37,55 +37,79 @@ To place the macro in a chip, read the datasheet in `doc/datasheet.rst`, whose p
 
 ## Results
 
-The figures below come from the schematics (before the sink was drawn; the model is not built),
-from one CI run (`signoff run signoff/thedra.toml`, on a clean clone) on 2026-12-24, on the
-circuit and settings of this commit. Rows with five samples give the range over the five fixed mismatch seeds.
-At `settle` and `end_linearity` the two figures are at -40 C and 125 C.
+The figures below come from one CI run on a clean clone on 2026-12-25 (`.ci/run`, which runs
+`signoff run signoff/thedra.toml` and `signoff run signoff/sink.toml`), on the circuit and
+settings of this revision. Both configurations end SIGNOFF PASS. Transistor rows simulate the
+leaf cells as schematics with estimated wire loads and the sink as the netlist extracted from its
+layout. Model rows come from the real-number model with parameters from block runs on the same
+netlists at the same corner and seed. Rows with seeds give the range over the lock's fixed
+mismatch seeds (5, or 20 for the model). `settle` and `end_linearity` give the figure at -40 C,
+then at 125 C, of each corner.
 
-| row | limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
-|---|---|---|---|---|
-| dnl_carry, LSB (5 seeds) | within ±0.5 | -0.270 to -0.097 | -0.150 to -0.048 | -0.294 to -0.084 |
-| ready, cycles (5 seeds) | ≤ 80 | 61.5 | 61.5 | 61.5 |
-| ready_error, LSB (5 seeds, own row) | within ±1 | 0.0005 to 0.0013 | -0.0001 to 0.0011 | 0.0045 to 0.0085 |
-| settle, us (-40 / 125 C) | ≤ 5 (stretch 2) | 1.63 / 1.86 | 1.74 / 1.98 | 1.53 / 1.75 |
-| span_typical, V | 2.0255 to 2.0665 | 2.0458 | (2.2313, not judged) | (1.8935, not judged) |
-| end_linearity, LSB (-40 / 125 C) | ≤ 1 | 0.098 / 0.248 | 0.506 / 0.974 | 0.027 / 0.078 |
-| psrr at code 512, dB | ≥ 40 | 49.5 | 48.5 | 49.5 |
-| pm_amp, deg (codes 0 and 1023) | ≥ 55 | 96.4 | see note | 95.4 |
-| pm_amp_cal, deg (own row) | ≥ 55 | 58.1 | see note | 58.8 |
-| pm_out, deg | ≥ 45 | 88.2 | see note | 87.9 |
-| pm_dump, deg | ≥ 45 | 89.4 | see note | 89.3 |
-| pm_segment, deg | ≥ 45 | 89.6 | see note | 89.5 |
-| pm_mirror, deg | ≥ 45 | 77.1 | see note | 76.5 |
-| pm_bias, deg (own row) | ≥ 45 | 60.8 | 63.1 | 58.0 |
-| startup, us | ≤ 20 | stops at 2.89 us (pending) | 7.24 | 5.63 |
-| idd at mid code, uA | ≤ 500 | 180.9 | | |
-| ctrl_reset, unknown outputs | 0 | 0 | | |
+| row | limit | source | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
+|---|---|---|---|---|---|
+| dnl_carry, LSB | within ±0.5 | transistors | -0.077 to +0.089 | -0.168 to +0.042 | -0.162 to +0.049 |
+| ready, cycles | ≤ 80 | transistors | 61.5 | 61.5 | 61.5 |
+| settle, us | ≤ 5 (stretch 2) | transistors | 1.62 / 1.10 | 1.85 / 0.98 | 0.86 / 1.04 |
+| span_typical, V | 2.0255 to 2.0665 | transistors | 2.0434 | | |
+| end_linearity, LSB | ≤ 1 | transistors | 0.016 / 0.029 | 0.021 / 0.038 | 0.011 / 0.019 |
+| psrr (code 512), dB | ≥ 40 | transistors | 63.9 | 63.3 | 64.0 |
+| pm_amp, deg | ≥ 55 | transistors | 95.4 | 96.3 | 94.2 |
+| pm_out, deg | ≥ 45 | transistors | 88.2 | 88.5 | 87.9 |
+| pm_dump, deg | ≥ 45 | transistors | 89.4 | 89.5 | 89.3 |
+| pm_segment, deg | ≥ 45 | transistors | 89.6 | 89.7 | 89.5 |
+| pm_mirror, deg | ≥ 45 | transistors | 70.7 | 71.1 | 70.1 |
+| startup, us | ≤ 20 | transistors | 3.78 | 4.82 | 2.51 |
+| idd at mid code, uA | ≤ 500 | transistors | 178.6 | | |
+| inl_model, LSB | ≤ 1 (stretch 0.5) | model | 0.109 to 0.218 | 0.111 to 0.252 | 0.085 to 0.183 |
+| agreement, LSB | ≤ 1 | model and transistors | 0.016 | | |
+| ctrl_bench, failures | 0 | RTL and model | 0 | | |
+| ctrl_reset, unknown outputs | 0 | RTL | 0 | | |
+| ctrl_route, violations | 0 | routed controller | 0 | | |
+| ctrl_setup, ns | ≥ 0 | routed controller | 198.56 | | |
+| ctrl_hold, ns | ≥ 0 | routed controller | 0.101 | | |
+| ready_error, LSB (own row) | within ±1 | transistors | -0.0003 to +0.0002 | -0.0002 to +0.0004 | -0.0019 to +0.0003 |
+| trim_code (own row) | 4 to 59 | transistors | 31 to 34 | 30 to 35 | 30 to 33 |
+| trim_step_max, LSB (own row) | ≤ 0.35 | transistors | 0.256 to 0.267 | 0.255 to 0.267 | 0.259 to 0.268 |
+| trim_step_min, LSB (own row) | ≥ 0.15 | transistors | 0.213 to 0.241 | 0.209 to 0.238 | 0.221 to 0.246 |
+| pm_bias, deg (own row) | ≥ 45 | transistors | 68.3 | 70.2 | 66.0 |
+| pm_amp_cal, deg (own row) | ≥ 55 | transistors | 60.4 | 60.9 | 60.8 |
+| outpath_inl, LSB (own row) | ≤ 0.2 | transistors, schematic only | 0.017 | 0.011 | 0.090 |
+| psrr_code0, dB (own row) | ≥ 40 | transistors | 47.5 | 52.2 | 42.7 |
+| psrr_code1023, dB (own row) | ≥ 40 | transistors | 49.9 | 54.5 | 43.8 |
+| transfer_inl, LSB (own row) | ≤ 0.5 | transistors | 0.025 | | |
+| sink_gain, units (sink.toml) | 511.5 to 512.5 | extracted sink | 512.02 | 511.96 | 512.14 |
 
-Figures that no row holds, from the same run at tt: trim code 31 without mismatch (30 to 45 over
-the five seeds); OUTL - DREF and D2 - D1 at the start of the integrations -0.52 mV and 0.22 mV
-without mismatch; rejection at codes 0 and 1023 24.3 and 24.6 dB. VGP settles 5.11 us after the
-ramp at ss_cold and 5.00 us at ff_hot. The trim sweep (`signoff sim signoff/thedra.toml
-mirror_trim --corner ff_hot`, a bench that no row holds) gives M(32) = 512.19 units and trim
-steps of 0.2515 to 0.2543 LSB. Still open, and listed in `signoff/pending`: the real-number model and its rows
-(`inl_model`, `agreement`), the layout of the
-mirror with the extracted full-scale run, the start-up row at tt and the datasheet.
+The ctrl rows time the routed controller at its own slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners in one run, so they stand in the tt column. The `outpath` bench simulates the
+amplifier and feedback alone, without the sink. The end-code rejection rests on a cancellation
+in the bias cell that is tuned near 100 kHz: it falls below 40 dB above about 140 kHz (see the
+datasheet). The five planted faults are each caught by their row in the same run.
 
-The shortest bench of each block was also run at nine crossings of process, supply, temperature
-and passives, which are listed in `doc/crossings.rst` with every figure. Every row that these
-benches hold is met at each crossing, except the rejection at codes 0 and 1023, which is already
-pending (worst 20.5 dB at ss, 3.0 V, 125 C).
+The only entry in `signoff/pending` is a finding in a kit file: the kit's KLayout deck misses
+two wide lines side by side, which `scripts/layout_rules.tcl` counts instead.
 
-Stability at ss_cold: the bench's operating points take far longer at -40 C than at tt (3
-minutes at tt; over 18 minutes at ss_cold in this run, where it was still running when this
-table was written), so its figures are not in the table yet.
+### Run times
 
-Bench times as seen while the runs went, with up to eight runs at once on this machine: a
-calibrate run takes about 3 minutes at tt and ff_hot and about 19 minutes at ss_cold (the
-bench's time-out is raised to 45 minutes for this); fullscale about 2 minutes a run at tt and
-ff_hot and 7 at ss_cold, -40 C; startup, psrr and gateline a few minutes each; stability 3
-minutes at tt. The whole-macro transients at tt stay within the 3 minutes aimed at; at ss_cold
-they do not. The CI run takes about an hour, against the specification's aim of 30 minutes.
+The CI run took 26.6 minutes on this machine's 8 cores. Its simulations add up to about
+161 core-minutes, the times of each run folder of the report (`build/signoff/thedra`):
+
+| bench | runs | sum, min | longest run, s |
+|---|---|---|---|
+| model | 60 | 63.0 | 85 |
+| calibrate | 16 | 46.6 | 223 |
+| fullscale | 7 | 12.1 | 130 |
+| startup | 3 | 11.0 | 224 |
+| mirror_trim | 15 | 3.3 | 16 |
+| ctrl_flow | 1 | 2.3 | 140 |
+| stability | 3 | 0.9 | 18 |
+| agreement | 1 | 0.6 | 36 |
+| transfer | 1 | 0.4 | 25 |
+| psrr, gateline, outpath, ctrl_bench, ctrl_reset | 11 | 0.4 | 5 |
+| planted faults | 14 | 20.5 | 439 |
+
+The longest single run is the planted fault `assist_drain_slip` at ss_cold, whose stuck bias
+node makes the start-up transient take 7.3 minutes.
 
 ## Getting started
 
@@ -107,6 +131,11 @@ To run the shortest block benches at the crossing corners (about four minutes, n
 and write `doc/crossings.rst` again:
 
     make crossings
+
+To run the benches of the datasheet's plots at tt and draw them again (about three minutes, not
+part of CI; it needs gnuplot, Debian's `gnuplot-nox`):
+
+    make plots
 
 `signoff run signoff/thedra.toml` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints;
@@ -199,13 +228,13 @@ The layer numbers are those of the kit's KLayout DRC deck:
 | `xschem/` | leaf cells as xschem schematics with their symbols, and the scripts that write the array, sink and OTA schematics |
 | `layout/` | the Magic script that draws the sink |
 | `spice/` | the analog top (`thedra_core`, `thedra_analog`) and the controller's co-simulation wrapper |
-| `rtl/` | the calibration controller |
+| `rtl/` | the calibration controller and the real-number model |
 | `flow/` | the controller's OpenROAD flow script, its design files in `flow/ctrl/` and its report readers |
-| `benches/` | the macro benches; `benches/blocks/` holds the block benches |
-| `scripts/` | measurement procedures, bench post-processing, the symbol writer, the layout rule check and the crossing runs |
+| `benches/` | the macro benches, the model's sweep and the controller's bench; `benches/blocks/` holds the block benches |
+| `scripts/` | measurement procedures, bench post-processing, the model's and the agreement's command benches, the symbol writer, the layout rule check and the crossing runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the layout rule check, the crossing runs and the controller; planted faults |
-| `doc/` | design review, design notes and the crossing runs |
+| `tests/` | tests of the measurement code, the model's readers, the plot data, the layout rule check, the crossing runs, the flow reports and the controller; planted faults |
+| `doc/` | datasheet, design review, design notes and the crossing runs; `doc/plots/` holds the datasheet's plots with their generators |
 
 ## Macro ports
 
@@ -311,13 +340,19 @@ copy with the patch applied).
 ## Simulation settings
 
 Every simulation runs with the KLU solver and reltol 1e-4 (`[spice]` in `signoff/thedra.toml`),
-with trapezoidal integration. The static benches (psrr, gateline, stability) start their
-operating points from `benches/nodesets.spice`, which picks each node's value by the supply
-and by the static state (codes 512, 0 and 1023, and the calibration's closed phase), so they
-converge directly, with no gmin or source stepping. You must write that file again after a
-circuit change:
+with trapezoidal integration. The static benches (psrr, gateline, stability, transfer) start
+their operating points from `benches/nodesets.spice`, which picks each node's value by the
+supply and by the static state (codes 0, 511, 512 and 1023, and the calibration's closed
+phase). A node of one bit follows that bit, and every other node is interpolated on the lower
+nine bits, so every code converges directly, with no gmin or source stepping. You must write
+that file again after a circuit change:
 
     make nodesets
+
+The model's block decks (`benches/blocks/model_units.sp`, `benches/outpath.sp`,
+`benches/blocks/outpath_step.sp`) set the bias cell's nodes from the same solutions, as
+quadratics in the supply, and `scripts/model.tcl` sets every unrolled unit's inner node, so
+they also converge without stepping. The units deck stops rather than steps gmin.
 
 The trim sweep has its own nodesets in `benches/blocks/loop_mirror_nodesets.spice`, written by
 the script beside it from the sweep's operating points at the three corners.
