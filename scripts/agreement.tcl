@@ -14,6 +14,8 @@ blockrun::setup
 # Transistors: the macro with the logic held still at trim 32
 blockrun::simulate transfer [blockrun::deck_from [file join $root benches transfer.sp]] transfer.txt
 set transistors [linearity::read_table transfer.txt]
+
+# check that the table holds the bench's codes
 figures::transfer $transistors
 
 # Model: the same codes with the controller held in reset, which leaves the trim at 32 and
@@ -25,11 +27,11 @@ blockrun::model_sweep $root model.log +params=model_params.txt +codes=agreement_
     +table=model_transfer.txt +info=model_info.txt
 set model [linearity::read_table model_transfer.txt]
 
-# Worst difference, and each code's
+# Each code's difference, then the worst
 set result [figures::agreement $transistors $model]
-dict for {code volts} $transistors {
-    measure::figure error_code${code}_lsb [expr {([dict get $model $code] - $volts) / [linearity::lsb $transistors]}]
+dict for {code error} [dict get $result errors] {
+    measure::figure error_code${code}_lsb $error
 }
-dict for {name value} $result {
-    measure::figure $name $value
+foreach name {error_lsb error_signed_lsb worst_code} {
+    measure::figure $name [dict get $result $name]
 }

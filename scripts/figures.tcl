@@ -224,22 +224,22 @@ proc figures::transfer {table} {
     return $result
 }
 
-# Agreement of the model with the transistors at the same codes: the worst difference in LSB
-# of the transistors' end-point line, with its sign (model above transistors is positive)
+# Agreement of the model with the transistors at the same codes: each code's difference in LSB
+# of the transistors' end-point line (model above transistors is positive) and the worst of them
 proc figures::agreement {transistors model} {
     if {[lsort -integer [dict keys $transistors]] ne [lsort -integer [dict keys $model]]} {
         error "figures: the model and the transistors hold different codes"
     }
     set slope [linearity::lsb $transistors]
     set errors [dict create]
+    set worst_code ""
     dict for {code volts} $transistors {
-        dict set errors $code [expr {([dict get $model $code] - $volts) / $slope}]
+        set error [expr {([dict get $model $code] - $volts) / $slope}]
+        dict set errors $code $error
+        if {$worst_code eq "" || abs($error) > abs([dict get $errors $worst_code])} { set worst_code $code }
     }
-    set worst [linearity::worst [dict values $errors]]
-    dict for {code error} $errors {
-        if {$error == $worst} { break }
-    }
-    return [dict create error_lsb [expr {abs($worst)}] error_signed_lsb $worst worst_code $code]
+    set worst [dict get $errors $worst_code]
+    return [dict create error_lsb [expr {abs($worst)}] error_signed_lsb $worst worst_code $worst_code errors $errors]
 }
 
 # Figures of the output path: data holds scale (current into SUM), out and vref. The LSB is the
