@@ -468,3 +468,12 @@ Calibration stopped in the supply ramp at ss_cold, seed 3
    end-code rejection at 100 kHz (``psrr`` bench) to 47.5, 52.2 and 42.7 dB at code 0 and 49.9,
    54.5 and 43.8 dB at code 1023 at tt, ss_cold and ff_hot, and ``pm_bias`` stays at 68.3, 70.2
    and 66.0 degrees.
+
+   The capacitor moved the failure rather than curing its cause. With it, ``make nodesets``
+   stops at ss_cold in the state of code 1023 at 6.8 us, after the ramp, while the sink's
+   mirror loop leaves its railed start (D2 rising from 0 V), again with "trouble with node
+   ``ibias``". ``ibias`` stays within 0.1 mV there, so the reported node is probably not the
+   cause. The likelier hazard is Newton failing on a fast regenerative event at -40 C (a
+   level-shifter latch, the mirror loop's release); this was not confirmed by a run. The
+   committed ``benches/nodesets.spice`` was written before the capacitor was added, and the
+   static benches converge from it at the three corners in the CI run. The cause is not mended.

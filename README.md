@@ -349,6 +349,10 @@ that file again after a circuit change:
 
     make nodesets
 
+Note that `make nodesets` stops at present: its supply ramp at ss_cold in the state of code
+1023 ends on "timestep too small" (design notes), so the committed file is the one written
+before the filter on IBIAS was added to the bias cell.
+
 The model's block decks (`benches/blocks/model_units.sp`, `benches/outpath.sp`,
 `benches/blocks/outpath_step.sp`) set the bias cell's nodes from the same solutions, as
 quadratics in the supply, and `scripts/model.tcl` sets every unrolled unit's inner node, so
