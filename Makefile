@@ -70,7 +70,9 @@ check: rtl
 	tclsh tests/test_layout_rules.tcl
 	tclsh tests/test_ctrl_flow.tcl
 	tclsh tests/test_plots.tcl
+	tclsh tests/test_gate_lengths.tcl
 	$(MAKE) ctrl_test
+	$(MAKE) gates
 
 test: all check rules
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
@@ -87,6 +89,15 @@ sim: all
 nodesets: all
 	signoff sim signoff/thedra.toml nodesets
 	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets/spec/nodesets benches/nodesets.spice
+
+# HV devices of the built netlists and of the extracted sink against their rated gate lengths
+.PHONY: gates
+gates: netlists build/extracted/sink.spice
+	tclsh scripts/gate_lengths.tcl $(NETLISTS) build/extracted/sink.spice
+
+build/extracted/sink.spice: build/gds/sink.gds
+	signoff extract signoff/sink.toml sink
+	@test -s $@
 
 # controller reset test in Icarus
 .PHONY: ctrl_reset

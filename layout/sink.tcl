@@ -245,11 +245,11 @@ set upper_trim [list \
 # Switches, output cascode, MSB steering, input cascode and start-up clamp
 set switches {}
 for {set bit 0} {$bit < 6} {incr bit} {
-    lappend switches [list n 1 1 [list [list 0.5 T$bit] [list 0.5 TB$bit]] [list D2 trim$bit VDD]]
+    lappend switches [list n 1 1 [list [list 0.6 T$bit] [list 0.6 TB$bit]] [list D2 trim$bit VDD]]
 }
 set output_row [list \
     {n 10 1 {{1 CASG_L} {1 CASG_L}} {D2 cascode_drain D2}} \
-    {n 10 1 {{0.5 MSB} {0.5 MSBB} {0.5 MSBB} {0.5 MSB}} {SUM cascode_drain VDD cascode_drain SUM}} \
+    {n 10 1 {{0.6 MSB} {0.6 MSBB} {0.6 MSBB} {0.6 MSB}} {SUM cascode_drain VDD cascode_drain SUM}} \
     {n 10 1 {{1 casc} {1 casc} {1 casc} {1 casc}} {D1 IN D1 IN D1}} \
     {n 2 1 {{1 IN}} {IN D1}} \
     [list n 2 1 [repeat 4 {2 ota_vcn}] {ota_vcn "" "" "" VSS}]]

@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 -350 0 1 {name=l32 lab=MR_mid}
 C {lab_pin.sym} 20 -290 0 1 {name=l33 lab=ref_drain}
 C {lab_pin.sym} -20 -320 0 0 {name=l34 lab=VGP}
 C {lab_pin.sym} 20 -320 0 1 {name=l35 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=SR l=0.45u w=0.5u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=SR l=0.5u w=0.5u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l36 lab=ref_drain}
 C {lab_pin.sym} 20 -210 0 1 {name=l37 lab=DREF}
 C {lab_pin.sym} -20 -240 0 0 {name=l38 lab=VSS}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 320 -350 0 1 {name=l44 lab=MU0_mid}
 C {lab_pin.sym} 320 -290 0 1 {name=l45 lab=bit0}
 C {lab_pin.sym} 280 -320 0 0 {name=l46 lab=VGP}
 C {lab_pin.sym} 320 -320 0 1 {name=l47 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -240 0 0 {name=SO0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -240 0 0 {name=SO0 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l48 lab=bit0}
 C {lab_pin.sym} 320 -210 0 1 {name=l49 lab=OUTL}
 C {lab_pin.sym} 280 -240 0 0 {name=l50 lab=B0}
 C {lab_pin.sym} 320 -240 0 1 {name=l51 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -240 0 0 {name=SD0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -240 0 0 {name=SD0 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l52 lab=bit0}
 C {lab_pin.sym} 420 -210 0 1 {name=l53 lab=DMPL}
 C {lab_pin.sym} 380 -240 0 0 {name=l54 lab=BB0}
@@ -81,12 +81,12 @@ C {lab_pin.sym} 570 -350 0 1 {name=l60 lab=MU1_mid}
 C {lab_pin.sym} 570 -290 0 1 {name=l61 lab=bit1}
 C {lab_pin.sym} 530 -320 0 0 {name=l62 lab=VGP}
 C {lab_pin.sym} 570 -320 0 1 {name=l63 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 550 -240 0 0 {name=SO1 l=0.45u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 550 -240 0 0 {name=SO1 l=0.5u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -270 0 1 {name=l64 lab=bit1}
 C {lab_pin.sym} 570 -210 0 1 {name=l65 lab=OUTL}
 C {lab_pin.sym} 530 -240 0 0 {name=l66 lab=B1}
 C {lab_pin.sym} 570 -240 0 1 {name=l67 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 650 -240 0 0 {name=SD1 l=0.45u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 650 -240 0 0 {name=SD1 l=0.5u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 -270 0 1 {name=l68 lab=bit1}
 C {lab_pin.sym} 670 -210 0 1 {name=l69 lab=DMPL}
 C {lab_pin.sym} 630 -240 0 0 {name=l70 lab=BB1}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 820 -350 0 1 {name=l76 lab=MU2_mid}
 C {lab_pin.sym} 820 -290 0 1 {name=l77 lab=bit2}
 C {lab_pin.sym} 780 -320 0 0 {name=l78 lab=VGP}
 C {lab_pin.sym} 820 -320 0 1 {name=l79 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=SO2 l=0.45u w=0.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=SO2 l=0.5u w=0.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l80 lab=bit2}
 C {lab_pin.sym} 820 -210 0 1 {name=l81 lab=OUTL}
 C {lab_pin.sym} 780 -240 0 0 {name=l82 lab=B2}
 C {lab_pin.sym} 820 -240 0 1 {name=l83 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -240 0 0 {name=SD2 l=0.45u w=0.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -240 0 0 {name=SD2 l=0.5u w=0.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=l84 lab=bit2}
 C {lab_pin.sym} 920 -210 0 1 {name=l85 lab=DMPL}
 C {lab_pin.sym} 880 -240 0 0 {name=l86 lab=BB2}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 1070 -350 0 1 {name=l92 lab=MU3_mid}
 C {lab_pin.sym} 1070 -290 0 1 {name=l93 lab=bit3}
 C {lab_pin.sym} 1030 -320 0 0 {name=l94 lab=VGP}
 C {lab_pin.sym} 1070 -320 0 1 {name=l95 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -240 0 0 {name=SO3 l=0.45u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -240 0 0 {name=SO3 l=0.5u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 -270 0 1 {name=l96 lab=bit3}
 C {lab_pin.sym} 1070 -210 0 1 {name=l97 lab=OUTL}
 C {lab_pin.sym} 1030 -240 0 0 {name=l98 lab=B3}
 C {lab_pin.sym} 1070 -240 0 1 {name=l99 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -240 0 0 {name=SD3 l=0.45u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -240 0 0 {name=SD3 l=0.5u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -270 0 1 {name=l100 lab=bit3}
 C {lab_pin.sym} 1170 -210 0 1 {name=l101 lab=DMPL}
 C {lab_pin.sym} 1130 -240 0 0 {name=l102 lab=BB3}
@@ -144,12 +144,12 @@ C {lab_pin.sym} 1320 -350 0 1 {name=l108 lab=MU4_mid}
 C {lab_pin.sym} 1320 -290 0 1 {name=l109 lab=bit4}
 C {lab_pin.sym} 1280 -320 0 0 {name=l110 lab=VGP}
 C {lab_pin.sym} 1320 -320 0 1 {name=l111 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=SO4 l=0.45u w=0.5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=SO4 l=0.5u w=0.5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l112 lab=bit4}
 C {lab_pin.sym} 1320 -210 0 1 {name=l113 lab=OUTL}
 C {lab_pin.sym} 1280 -240 0 0 {name=l114 lab=B4}
 C {lab_pin.sym} 1320 -240 0 1 {name=l115 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -240 0 0 {name=SD4 l=0.45u w=0.5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -240 0 0 {name=SD4 l=0.5u w=0.5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l116 lab=bit4}
 C {lab_pin.sym} 1420 -210 0 1 {name=l117 lab=DMPL}
 C {lab_pin.sym} 1380 -240 0 0 {name=l118 lab=BB4}
@@ -165,12 +165,12 @@ C {lab_pin.sym} 1570 -350 0 1 {name=l124 lab=MU5_mid}
 C {lab_pin.sym} 1570 -290 0 1 {name=l125 lab=bit5}
 C {lab_pin.sym} 1530 -320 0 0 {name=l126 lab=VGP}
 C {lab_pin.sym} 1570 -320 0 1 {name=l127 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -240 0 0 {name=SO5 l=0.45u w=0.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -240 0 0 {name=SO5 l=0.5u w=0.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 -270 0 1 {name=l128 lab=bit5}
 C {lab_pin.sym} 1570 -210 0 1 {name=l129 lab=OUTL}
 C {lab_pin.sym} 1530 -240 0 0 {name=l130 lab=B5}
 C {lab_pin.sym} 1570 -240 0 1 {name=l131 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -240 0 0 {name=SD5 l=0.45u w=0.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -240 0 0 {name=SD5 l=0.5u w=0.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1670 -270 0 1 {name=l132 lab=bit5}
 C {lab_pin.sym} 1670 -210 0 1 {name=l133 lab=DMPL}
 C {lab_pin.sym} 1630 -240 0 0 {name=l134 lab=BB5}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 1820 -350 0 1 {name=l140 lab=MU6_mid}
 C {lab_pin.sym} 1820 -290 0 1 {name=l141 lab=bit6}
 C {lab_pin.sym} 1780 -320 0 0 {name=l142 lab=VGP}
 C {lab_pin.sym} 1820 -320 0 1 {name=l143 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -240 0 0 {name=SO6 l=0.45u w=0.5u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -240 0 0 {name=SO6 l=0.5u w=0.5u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l144 lab=bit6}
 C {lab_pin.sym} 1820 -210 0 1 {name=l145 lab=OUTL}
 C {lab_pin.sym} 1780 -240 0 0 {name=l146 lab=B6}
 C {lab_pin.sym} 1820 -240 0 1 {name=l147 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -240 0 0 {name=SD6 l=0.45u w=0.5u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -240 0 0 {name=SD6 l=0.5u w=0.5u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -270 0 1 {name=l148 lab=bit6}
 C {lab_pin.sym} 1920 -210 0 1 {name=l149 lab=DMPL}
 C {lab_pin.sym} 1880 -240 0 0 {name=l150 lab=BB6}
@@ -207,12 +207,12 @@ C {lab_pin.sym} 2070 -350 0 1 {name=l156 lab=MU7_mid}
 C {lab_pin.sym} 2070 -290 0 1 {name=l157 lab=bit7}
 C {lab_pin.sym} 2030 -320 0 0 {name=l158 lab=VGP}
 C {lab_pin.sym} 2070 -320 0 1 {name=l159 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -240 0 0 {name=SO7 l=0.45u w=0.5u ng=1 m=128 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -240 0 0 {name=SO7 l=0.5u w=0.5u ng=1 m=128 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 -270 0 1 {name=l160 lab=bit7}
 C {lab_pin.sym} 2070 -210 0 1 {name=l161 lab=OUTL}
 C {lab_pin.sym} 2030 -240 0 0 {name=l162 lab=B7}
 C {lab_pin.sym} 2070 -240 0 1 {name=l163 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2150 -240 0 0 {name=SD7 l=0.45u w=0.5u ng=1 m=128 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2150 -240 0 0 {name=SD7 l=0.5u w=0.5u ng=1 m=128 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 -270 0 1 {name=l164 lab=bit7}
 C {lab_pin.sym} 2170 -210 0 1 {name=l165 lab=DMPL}
 C {lab_pin.sym} 2130 -240 0 0 {name=l166 lab=BB7}
@@ -228,17 +228,17 @@ C {lab_pin.sym} 2320 -350 0 1 {name=l172 lab=MU8_mid}
 C {lab_pin.sym} 2320 -290 0 1 {name=l173 lab=bit8}
 C {lab_pin.sym} 2280 -320 0 0 {name=l174 lab=VGP}
 C {lab_pin.sym} 2320 -320 0 1 {name=l175 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -240 0 0 {name=SO8 l=0.45u w=0.5u ng=1 m=256 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -240 0 0 {name=SO8 l=0.5u w=0.5u ng=1 m=256 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -270 0 1 {name=l176 lab=bit8}
 C {lab_pin.sym} 2320 -210 0 1 {name=l177 lab=OUTL}
 C {lab_pin.sym} 2280 -240 0 0 {name=l178 lab=B8}
 C {lab_pin.sym} 2320 -240 0 1 {name=l179 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -240 0 0 {name=SD8 l=0.45u w=0.5u ng=1 m=256 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -240 0 0 {name=SD8 l=0.5u w=0.5u ng=1 m=256 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -270 0 1 {name=l180 lab=bit8}
 C {lab_pin.sym} 2420 -210 0 1 {name=l181 lab=DMPL}
 C {lab_pin.sym} 2380 -240 0 0 {name=l182 lab=BB8}
 C {lab_pin.sym} 2420 -240 0 1 {name=l183 lab=VDD}
-T {Switches are 0.5/0.45 um a unit, so every bit drops about 1 mV at 100 nA a unit} 300 -160 0 0 0.2 0.2 {}
+T {Switches are 0.5/0.5 um a unit, so every bit drops about 1 mV at 100 nA a unit} 300 -160 0 0 0.2 0.2 {}
 T {Segment: 512 units into the mirror, as 16 stacks of 32} 2700 -460 0 0 0.2 0.2 {}
 T {A device with m copies draws one width error for all of them, so the segment
 is split into 16 instances to average the width term like the array's units.} 2700 -430 0 0 0.2 0.2 {}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 2720 2050 0 1 {name=l308 lab=MS15_mid}
 C {lab_pin.sym} 2720 2110 0 1 {name=l309 lab=seg_drain}
 C {lab_pin.sym} 2680 2080 0 0 {name=l310 lab=VGP}
 C {lab_pin.sym} 2720 2080 0 1 {name=l311 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2850 -240 0 0 {name=SS l=0.45u w=0.5u ng=1 m=512 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2850 -240 0 0 {name=SS l=0.5u w=0.5u ng=1 m=512 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -270 0 1 {name=l312 lab=seg_drain}
 C {lab_pin.sym} 2870 -210 0 1 {name=l313 lab=SEGD}
 C {lab_pin.sym} 2830 -240 0 0 {name=l314 lab=VSS}
@@ -499,12 +499,12 @@ C {lab_pin.sym} 3320 770 0 1 {name=l384 lab=half_14}
 C {lab_pin.sym} 3320 830 0 1 {name=l385 lab=half}
 C {lab_pin.sym} 3280 800 0 0 {name=l386 lab=VGP}
 C {lab_pin.sym} 3320 800 0 1 {name=l387 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3450 900 0 0 {name=SHO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3450 900 0 0 {name=SHO l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3470 870 0 1 {name=l388 lab=half}
 C {lab_pin.sym} 3470 930 0 1 {name=l389 lab=OUTL}
 C {lab_pin.sym} 3430 900 0 0 {name=l390 lab=HSB}
 C {lab_pin.sym} 3470 900 0 1 {name=l391 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3550 900 0 0 {name=SHD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3550 900 0 0 {name=SHD l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3570 870 0 1 {name=l392 lab=half}
 C {lab_pin.sym} 3570 930 0 1 {name=l393 lab=DMPL}
 C {lab_pin.sym} 3530 900 0 0 {name=l394 lab=HS}

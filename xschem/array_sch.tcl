@@ -4,7 +4,7 @@
 set unit_w 0.8u
 set unit_l 7u
 set switch_w 0.5u
-set switch_l 0.45u
+set switch_l 0.5u
 
 set out [open [lindex $argv 0] w]
 source [file join [file dirname [info script]] schematic.tcl]
@@ -38,7 +38,7 @@ for {set bit 0} {$bit < 9} {incr bit} {
     mos sg13_hv_pmos SO$bit $x -240 $switch_w $switch_l 1 OUTL B$bit bit$bit VDD $copies
     mos sg13_hv_pmos SD$bit [expr {$x + 100}] -240 $switch_w $switch_l 1 DMPL BB$bit bit$bit VDD $copies
 }
-note 300 -160 "Switches are 0.5/0.45 um a unit, so every bit drops about 1 mV at 100 nA a unit"
+note 300 -160 "Switches are 0.5/0.5 um a unit, so every bit drops about 1 mV at 100 nA a unit"
 
 # Segment feeding the mirror
 set x 2700

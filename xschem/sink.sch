@@ -111,12 +111,12 @@ C {lab_pin.sym} 820 -210 0 1 {name=l78 lab=D2}
 C {lab_pin.sym} 780 -240 0 0 {name=l79 lab=CASG_L}
 C {lab_pin.sym} 820 -240 0 1 {name=l80 lab=VSS}
 T {Cascode gate from the OTA, D2 follows D1} 860 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=M10 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=M10 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l81 lab=SUM}
 C {lab_pin.sym} 820 -70 0 1 {name=l82 lab=cascode_drain}
 C {lab_pin.sym} 780 -100 0 0 {name=l83 lab=MSB}
 C {lab_pin.sym} 820 -100 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=M11 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=M11 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1020 -70 0 1 {name=l86 lab=cascode_drain}
 C {lab_pin.sym} 980 -100 0 0 {name=l87 lab=MSBB}
@@ -125,12 +125,12 @@ T {MSB steers the output to SUM, otherwise to VDD} 860 -60 0 0 0.2 0.2 {}
 T {Trim segments, 0.25 LSB to 8 LSB} 1400 -460 0 0 0.4 0.4 {}
 T {1 um fingers and 8.2 um devices in series: 6 for 1 to 8 LSB, 12 for 0.5 LSB, 24 for 0.25 LSB.
 Equal finger widths keep the binary ratios exact at every corner. The 8 LSB segment is 390 um2.} 1400 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -340 0 0 {name=S0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -340 0 0 {name=S0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 1 {name=l89 lab=D2}
 C {lab_pin.sym} 1420 -310 0 1 {name=l90 lab=trim0}
 C {lab_pin.sym} 1380 -340 0 0 {name=l91 lab=T0}
 C {lab_pin.sym} 1420 -340 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -340 0 0 {name=SB0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -340 0 0 {name=SB0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 -370 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 1540 -310 0 1 {name=l94 lab=trim0}
 C {lab_pin.sym} 1500 -340 0 0 {name=l95 lab=TB0}
@@ -255,12 +255,12 @@ C {lab_pin.sym} 1420 1590 0 1 {name=l189 lab=trim0_22}
 C {lab_pin.sym} 1420 1650 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 1380 1620 0 0 {name=l191 lab=IN}
 C {lab_pin.sym} 1420 1620 0 1 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -340 0 0 {name=S1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -340 0 0 {name=S1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -370 0 1 {name=l193 lab=D2}
 C {lab_pin.sym} 1720 -310 0 1 {name=l194 lab=trim1}
 C {lab_pin.sym} 1680 -340 0 0 {name=l195 lab=T1}
 C {lab_pin.sym} 1720 -340 0 1 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 -340 0 0 {name=SB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 -340 0 0 {name=SB1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -370 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 1840 -310 0 1 {name=l198 lab=trim1}
 C {lab_pin.sym} 1800 -340 0 0 {name=l199 lab=TB1}
@@ -325,12 +325,12 @@ C {lab_pin.sym} 1720 630 0 1 {name=l245 lab=trim1_10}
 C {lab_pin.sym} 1720 690 0 1 {name=l246 lab=VSS}
 C {lab_pin.sym} 1680 660 0 0 {name=l247 lab=IN}
 C {lab_pin.sym} 1720 660 0 1 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -340 0 0 {name=S2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -340 0 0 {name=S2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -370 0 1 {name=l249 lab=D2}
 C {lab_pin.sym} 2020 -310 0 1 {name=l250 lab=trim2}
 C {lab_pin.sym} 1980 -340 0 0 {name=l251 lab=T2}
 C {lab_pin.sym} 2020 -340 0 1 {name=l252 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -340 0 0 {name=SB2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -340 0 0 {name=SB2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -370 0 1 {name=l253 lab=VDD}
 C {lab_pin.sym} 2140 -310 0 1 {name=l254 lab=trim2}
 C {lab_pin.sym} 2100 -340 0 0 {name=l255 lab=TB2}
@@ -365,12 +365,12 @@ C {lab_pin.sym} 2020 150 0 1 {name=l277 lab=trim2_4}
 C {lab_pin.sym} 2020 210 0 1 {name=l278 lab=VSS}
 C {lab_pin.sym} 1980 180 0 0 {name=l279 lab=IN}
 C {lab_pin.sym} 2020 180 0 1 {name=l280 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -340 0 0 {name=S3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -340 0 0 {name=S3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -370 0 1 {name=l281 lab=D2}
 C {lab_pin.sym} 2320 -310 0 1 {name=l282 lab=trim3}
 C {lab_pin.sym} 2280 -340 0 0 {name=l283 lab=T3}
 C {lab_pin.sym} 2320 -340 0 1 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2420 -340 0 0 {name=SB3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 -340 0 0 {name=SB3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2440 -370 0 1 {name=l285 lab=VDD}
 C {lab_pin.sym} 2440 -310 0 1 {name=l286 lab=trim3}
 C {lab_pin.sym} 2400 -340 0 0 {name=l287 lab=TB3}
@@ -405,12 +405,12 @@ C {lab_pin.sym} 2320 150 0 1 {name=l309 lab=trim3_4}
 C {lab_pin.sym} 2320 210 0 1 {name=l310 lab=VSS}
 C {lab_pin.sym} 2280 180 0 0 {name=l311 lab=IN}
 C {lab_pin.sym} 2320 180 0 1 {name=l312 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -340 0 0 {name=S4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -340 0 0 {name=S4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -370 0 1 {name=l313 lab=D2}
 C {lab_pin.sym} 2620 -310 0 1 {name=l314 lab=trim4}
 C {lab_pin.sym} 2580 -340 0 0 {name=l315 lab=T4}
 C {lab_pin.sym} 2620 -340 0 1 {name=l316 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -340 0 0 {name=SB4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -340 0 0 {name=SB4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 -370 0 1 {name=l317 lab=VDD}
 C {lab_pin.sym} 2740 -310 0 1 {name=l318 lab=trim4}
 C {lab_pin.sym} 2700 -340 0 0 {name=l319 lab=TB4}
@@ -445,12 +445,12 @@ C {lab_pin.sym} 2620 150 0 1 {name=l341 lab=trim4_4}
 C {lab_pin.sym} 2620 210 0 1 {name=l342 lab=VSS}
 C {lab_pin.sym} 2580 180 0 0 {name=l343 lab=IN}
 C {lab_pin.sym} 2620 180 0 1 {name=l344 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -340 0 0 {name=S5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -340 0 0 {name=S5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -370 0 1 {name=l345 lab=D2}
 C {lab_pin.sym} 2920 -310 0 1 {name=l346 lab=trim5}
 C {lab_pin.sym} 2880 -340 0 0 {name=l347 lab=T5}
 C {lab_pin.sym} 2920 -340 0 1 {name=l348 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3020 -340 0 0 {name=SB5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3020 -340 0 0 {name=SB5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3040 -370 0 1 {name=l349 lab=VDD}
 C {lab_pin.sym} 3040 -310 0 1 {name=l350 lab=trim5}
 C {lab_pin.sym} 3000 -340 0 0 {name=l351 lab=TB5}

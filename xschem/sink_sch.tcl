@@ -50,8 +50,8 @@ mos sg13_hv_nmos M2 800 -380 $m2_w $mirror_l $mirror_ng D2 IN VSS VSS
 note 860 -420 "504 units, so trim code 32 gives 512 units"
 mos sg13_hv_nmos M9 800 -240 20u 1u 2 cascode_drain CASG_L D2 VSS
 note 860 -280 "Cascode gate from the OTA, D2 follows D1"
-mos sg13_hv_nmos M10 800 -100 20u 0.5u 2 SUM MSB cascode_drain VSS
-mos sg13_hv_nmos M11 1000 -100 20u 0.5u 2 VDD MSBB cascode_drain VSS
+mos sg13_hv_nmos M10 800 -100 20u 0.6u 2 SUM MSB cascode_drain VSS
+mos sg13_hv_nmos M11 1000 -100 20u 0.6u 2 VDD MSBB cascode_drain VSS
 note 860 -60 "MSB steers the output to SUM, otherwise to VDD"
 
 # Trim segments, one finger width for every segment
@@ -60,8 +60,8 @@ note 1400 -430 "1 um fingers and 8.2 um devices in series: 6 for 1 to 8 LSB, 12 
 Equal finger widths keep the binary ratios exact at every corner. The 8 LSB segment is 390 um2."
 foreach {bit fingers devices} {0 1 24 1 1 12 2 1 6 3 2 6 4 4 6 5 8 6} {
     set x [expr {1400 + 300 * $bit}]
-    mos sg13_hv_nmos S$bit $x -340 1u 0.5u 1 D2 T$bit trim$bit VSS
-    mos sg13_hv_nmos SB$bit [expr {$x + 120}] -340 1u 0.5u 1 VDD TB$bit trim$bit VSS
+    mos sg13_hv_nmos S$bit $x -340 1u 0.6u 1 D2 T$bit trim$bit VSS
+    mos sg13_hv_nmos SB$bit [expr {$x + 120}] -340 1u 0.6u 1 VDD TB$bit trim$bit VSS
     set previous trim$bit
     for {set index 0} {$index < $devices} {incr index} {
         set next [expr {$index == $devices - 1 ? "VSS" : "trim${bit}_$index"}]
