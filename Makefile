@@ -86,7 +86,7 @@ sim: all
 .PHONY: nodesets
 nodesets: all
 	signoff sim signoff/thedra.toml nodesets
-	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets/spec/nodesets benches/nodesets.spice
+	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets/spec/nodesets benches/nodesets.spice benches/bias_nodesets.spice
 
 # controller reset test in Icarus
 .PHONY: ctrl_reset

@@ -1,4 +1,4 @@
-THEDRA supply rejection at 100 kHz, codes 512, 0 and 1023
+THEDRA supply rejection from 10 kHz to 1 MHz, codes 512, 0 and 1023
 
 .include static.spice
 .include nodesets.spice

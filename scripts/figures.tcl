@@ -177,6 +177,38 @@ proc figures::psrr {data frequency} {
     return [expr {-20.0 * log10($gain)}]
 }
 
+# Worst rejection over a band, from the samples inside it and the values at its edges. Both
+# edges must lie inside the run, so that a sweep that stops short fails.
+proc figures::psrr_band {data low high} {
+    set frequencies [dict get $data scale]
+    set gains [dict get $data gain]
+    if {$high <= $low} { error "figures: empty band $low to $high Hz" }
+    if {$low < [lindex $frequencies 0] || $high > [lindex $frequencies end]} {
+        error "figures: the run covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not the band $low to $high Hz"
+    }
+    foreach gain $gains {
+        if {$gain <= 0} { error "figures: no gain from the supply to the output" }
+    }
+    set worst [tcl::mathfunc::max [measure::value_at $frequencies $gains $low] [measure::value_at $frequencies $gains $high]]
+    foreach frequency $frequencies gain $gains {
+        if {$frequency > $low && $frequency < $high && $gain > $worst} { set worst $gain }
+    }
+    return [expr {-20.0 * log10($worst)}]
+}
+
+# Rejection figures of one code: 100 kHz, the worst over the band and 1 MHz
+namespace eval figures {
+    variable psrr_band {low 10e3 high 300e3 spot 100e3 top 1e6}
+}
+
+proc figures::psrr_code {data code} {
+    variable psrr_band
+    dict with psrr_band {}
+    set prefix [expr {$code == 512 ? "psrr" : "psrr_code${code}"}]
+    return [dict create ${prefix}_db [psrr $data $spot] ${prefix}_band_db [psrr_band $data $low $high] \
+        ${prefix}_1mhz_db [psrr $data $top]]
+}
+
 # Loop gain of one loop at each frequency from the voltage run (ret_re ret_im fwd_re fwd_im)
 # and the current run (probe_re probe_im), as lists of frequencies, real and imaginary parts
 proc figures::loop_response {voltage current} {

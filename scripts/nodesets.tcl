@@ -43,11 +43,28 @@ proc bit_of {node} {
     return -1
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT"
+# the bias cell's nodes under the names of the block decks, which hold it on its own
+proc bias_name {node} {
+    set names {v(ibias) v(ibias) v(xanalog.vbn) v(vbn) v(xanalog.vbp) v(vbp) v(vgp_d) v(vgp)
+        v(xanalog.dref) v(dref) v(xanalog.xarray.ref_drain) v(ref_drain)}
+    if {[dict exists $names $node]} { return [dict get $names $node] }
+    if {[regexp {^v\(xanalog\.xbias\.([^.)]+)\)$} $node -> inner]} { return "v(xbias.$inner)" }
+    return ""
+}
+
+# a quadratic in the supply through the three corners (3.0, 3.3 and 3.6 V)
+proc quadratic {values} {
+    lassign $values slow typical fast
+    set slope [expr {($fast - $slow) / 0.6}]
+    set curve [expr {($fast - 2.0 * $typical + $slow) / 0.18}]
+    return [format "%.4f%+.4f*(vdd-3.3)%+.4f*(vdd-3.3)**2" $typical $slope $curve]
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT BIAS_OUTPUT"
     exit 2
 }
-lassign $argv folder output
+lassign $argv folder output bias_output
 
 # read every corner and state
 foreach corner $corners {
@@ -90,6 +107,23 @@ foreach node $names {
     }
     lappend lines ".nodeset $node={ci_on ? $pick(cal) : $normal}"
 }
+
+# write the bias cell's nodes for the block decks, from the state of code 512
+set bias_lines {}
+foreach node $names {
+    set name [bias_name $node]
+    if {$name eq ""} continue
+    set values [lmap corner $corners {dict get $data($corner,512) $node}]
+    lappend bias_lines ".nodeset $name={[quadratic $values]}"
+}
+if {[llength $bias_lines] < 6} { error "nodesets: only [llength $bias_lines] nodes of the bias cell found" }
+set channel [open $bias_output w]
+puts $channel "* THEDRA bias cell nodesets for the block decks"
+puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets); do not edit."
+puts $channel "* Each node of the bias cell at code 512, as a quadratic in the supply through the three corners."
+puts $channel [join $bias_lines \n]
+close $channel
+puts "nodesets: [llength $bias_lines] bias nodes written to $bias_output"
 
 set channel [open $output w]
 puts $channel "* THEDRA nodesets for the static benches"

@@ -45,8 +45,7 @@ switch -- $bench {
     }
     psrr {
         foreach code {512 0 1023} {
-            set rejection [figures::psrr [measure::read_wrdata psrr$code.txt {gain}] 100e3]
-            measure::figure [expr {$code == 512 ? "psrr_db" : "psrr_code${code}_db"}] $rejection
+            print_all [figures::psrr_code [measure::read_wrdata psrr$code.txt {gain}] $code]
         }
     }
     stability {

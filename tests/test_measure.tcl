@@ -286,6 +286,45 @@ check_error "a garbled start-up file fails" {measure::read_wrdata [file join $ca
 puts "rejection"
 check_near "rejection of a gain of 0.01" [figures::psrr [dict create scale {1e4 1e5 1e6} gain {0.001 0.01 0.1}] 1e5] 40.0 1e-9
 
+puts "rejection over the band"
+# gain rising as f / 10 MHz, 20 samples a decade from 10 kHz to 1 MHz
+proc psrr_case {body} {
+    set scale {}
+    set gain {}
+    for {set index 0} {$index <= 40} {incr index} {
+        set f [expr {1e4 * 10 ** ($index / 20.0)}]
+        lappend scale $f
+        lappend gain [apply [list f $body] $f]
+    }
+    return [dict create scale $scale gain $gain]
+}
+set rising [psrr_case {expr {$f / 1e7}}]
+check_near "rising gain: worst at the 300 kHz edge" [figures::psrr_band $rising 10e3 300e3] [expr {-20 * log10(0.03)}] 0.01
+set result [figures::psrr_code $rising 0]
+check_near "code 0 at 100 kHz" [dict get $result psrr_code0_db] 40.0 1e-9
+check_near "code 0 at 1 MHz" [dict get $result psrr_code0_1mhz_db] 20.0 1e-9
+check_near "code 0 over the band" [dict get $result psrr_code0_band_db] 30.46 0.01
+check "code 512 names" {[lsort [dict keys [figures::psrr_code $rising 512]]] eq {psrr_1mhz_db psrr_band_db psrr_db}}
+set falling [psrr_case {expr {1e2 / $f}}]
+check_near "falling gain: worst at the 10 kHz edge" [figures::psrr_band $falling 10e3 300e3] 40.0 1e-9
+set peak [psrr_case {expr {abs(log10($f / 2e5)) < 0.01 ? 0.02 : 0.001}}]
+check_near "a peak inside the band is the worst" [figures::psrr_band $peak 10e3 300e3] [expr {-20 * log10(0.02)}] 1e-9
+set outside [psrr_case {expr {$f > 4e5 ? 0.5 : 0.001}}]
+check_near "a peak above the band is not counted" [figures::psrr_band $outside 10e3 300e3] 60.0 1e-9
+set pair [dict create scale {1e4 1e5 3e5 1e6} gain {0.002 0.004 0.001 0.01}]
+check_near "worst second of four" [figures::psrr_band $pair 10e3 300e3] [expr {-20 * log10(0.004)}] 1e-9
+dict set pair gain {0.004 0.002 0.003 0.01}
+check_near "worst first of four" [figures::psrr_band $pair 10e3 300e3] [expr {-20 * log10(0.004)}] 1e-9
+set short [dict create scale {1e4 1e5 2e5} gain {0.001 0.001 0.001}]
+check_error "a run that ends below 300 kHz fails" {figures::psrr_band $short 10e3 300e3} "*not the band*"
+set late [dict create scale {2e4 1e5 1e6} gain {0.001 0.001 0.001}]
+check_error "a run that starts above 10 kHz fails" {figures::psrr_band $late 10e3 300e3} "*not the band*"
+set below [dict create scale {1e4 1e5 5e5} gain {0.001 0.001 0.001}]
+check_error "a run that ends below 1 MHz fails" {figures::psrr_code $below 0} "*outside the run*"
+set dead [dict create scale {1e4 1e5 1e6} gain {0.001 0.0 0.001}]
+check_error "a zero gain fails" {figures::psrr_band $dead 10e3 300e3} "*no gain*"
+check_error "a garbled rejection file fails" {measure::read_wrdata [file join $cases psrr_band_garbled.txt] {gain}} "*fields*"
+
 puts "output path figures"
 # OUT = VREF - 20 kOhm * I plus a bow of given heights at -25.6 uA and +25.6 uA, zero at the ends
 proc outpath_case {low_bow high_bow {resistance 20e3}} {

@@ -95,9 +95,10 @@ T {Reference loop} 0 200 0 0 0.4 0.4 {}
 T {Cascode holds the ten reference units at DREF} 60 280 0 0 0.2 0.2 {}
 T {Cascoded 1 uA sink; 1.975 um centres the unit at 100 nA
 against the channel-length error of the VBN copy} 360 280 0 0 0.2 0.2 {}
-T {3.0 pF sets the loop's dominant pole, about 175 kHz UGB
-and 68 degrees with 55 pF on VGP. It sits on VDD so that
-VGP follows the supply above the loop bandwidth} 660 280 0 0 0.2 0.2 {}
+T {6 pF sets the dominant pole, about 40 kHz UGB and 75 degrees
+with 55 pF on VGP, whose own pole sits near 125 kHz. It returns
+to VDD, as does MT's source, so RC follows the supply above the
+loop bandwidth} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MCR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l43 lab=VCP}
 C {lab_pin.sym} 20 270 0 1 {name=l44 lab=DREF}
@@ -113,22 +114,42 @@ C {lab_pin.sym} 280 520 0 0 {name=l51 lab=VBN}
 C {lab_pin.sym} 320 490 0 1 {name=l52 lab=sink}
 C {lab_pin.sym} 320 550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 520 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=45.0e-6 l=45.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=63.0e-6 l=63.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 600 430 0 1 {name=l56 lab=RC}
 T {Gate-line driver} 0 650 0 0 0.4 0.4 {}
-T {Source follower in its own well, 8 uA: pulls VGP down hard, and its load is a
-diode of 40 unit-sized devices, so the follower current follows VDD - VGP and not VBP} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MSF l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 750 0 0 {name=l57 lab=RC}
-C {lab_pin.sym} 20 720 0 1 {name=l58 lab=VGP}
-C {lab_pin.sym} 20 780 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 20 750 0 1 {name=l60 lab=VGP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 750 0 0 {name=MCS l=7u w=0.8u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 750 0 0 {name=l61 lab=VGP}
-C {lab_pin.sym} 320 720 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 320 780 0 1 {name=l63 lab=VGP}
-C {lab_pin.sym} 320 750 0 1 {name=l64 lab=VDD}
+T {Diode of 40 unit-sized devices, 8 uA: VGP sits a unit's VSG under VDD} 60 730 0 0 0.2 0.2 {}
+T {Cascoded 8 uA sink: only a few fF and far under 0.1 uS from VGP to VSS,
+so VGP follows VDD above the loop bandwidth} 360 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MCS l=7u w=0.8u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 750 0 0 {name=l61 lab=VGP}
+C {lab_pin.sym} 20 720 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 20 780 0 1 {name=l63 lab=VGP}
+C {lab_pin.sym} 20 750 0 1 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MNKC l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 750 0 0 {name=l57 lab=VG}
+C {lab_pin.sym} 320 720 0 1 {name=l58 lab=VGP}
+C {lab_pin.sym} 320 780 0 1 {name=l59 lab=KS}
+C {lab_pin.sym} 320 750 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 870 0 0 {name=MNK l=2u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 870 0 0 {name=l99 lab=NG}
+C {lab_pin.sym} 320 840 0 1 {name=l100 lab=KS}
+C {lab_pin.sym} 320 900 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 320 870 0 1 {name=l102 lab=VSS}
+T {Inverting stage} 1200 650 0 0 0.3 0.3 {}
+T {1/20 um PMOS, about 1 uA at 1.9 V VSG. Its low gm/I keeps the gain
+from RC to VGP near 0.3, so 6 pF is enough for the dominant pole} 1260 730 0 0 0.2 0.2 {}
+T {NMOS diode, mirrored eight times into the sink} 1560 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MT l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 750 0 0 {name=l103 lab=RC}
+C {lab_pin.sym} 1220 720 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 1220 780 0 1 {name=l105 lab=NG}
+C {lab_pin.sym} 1220 750 0 1 {name=l106 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 750 0 0 {name=MND l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 750 0 0 {name=l107 lab=NG}
+C {lab_pin.sym} 1520 720 0 1 {name=l108 lab=NG}
+C {lab_pin.sym} 1520 780 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 1520 750 0 1 {name=l110 lab=VSS}
 T {Start-up assist} 0 900 0 0 0.4 0.4 {}
 T {While VGP sits within a threshold of VDD the sensor is off,
 SU stays low and MSU pulls RC down. Once the units conduct,
@@ -148,7 +169,7 @@ C {lab_pin.sym} 280 1000 0 0 {name=l73 lab=SU}
 C {lab_pin.sym} 320 970 0 1 {name=l74 lab=RC}
 C {lab_pin.sym} 320 1030 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 320 1000 0 1 {name=l76 lab=VDD}
-T {Wire loads of the bias lines} 600 900 0 0 0.3 0.3 {}
+T {Wire loads of the bias lines and loop nodes} 600 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 600 970 0 1 {name=l77 lab=VBN}
 C {lab_pin.sym} 600 1030 0 1 {name=l78 lab=VSS}
@@ -158,19 +179,23 @@ C {lab_pin.sym} 700 1030 0 1 {name=l80 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 800 970 0 1 {name=l81 lab=DREF}
 C {lab_pin.sym} 800 1030 0 1 {name=l82 lab=VSS}
-T {Supply feed-forward} 600 650 0 0 0.3 0.3 {}
-T {140 fF from VDD into the sink node hands RC the current that the ground
-capacitance of DREF (OTA inputs, wire) and the VBN ripple take from the
-reference branch, so the loop no longer copies it into the units} 900 650 0 0 0.2 0.2 {}
-T {0.64 pF from VGP to VSS cancels what the feed-forward leaves at 100 kHz,
-which is in phase with the supply (mostly the channel-length term of the
-VBN copy). It moves the loop's second pole by about 1 %} 900 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CK model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 970 0 1 {name=l111 lab=VGP}
+C {lab_pin.sym} 900 1030 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 1 {name=l113 lab=RC}
+C {lab_pin.sym} 1000 1030 0 1 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 1000 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 970 0 1 {name=l115 lab=NG}
+C {lab_pin.sym} 1100 1030 0 1 {name=l116 lab=VSS}
+T {DREF neutralization} 600 650 0 0 0.3 0.3 {}
+T {160 fF from VDD into the sink node returns to RC the current that the ground
+capacitance of DREF (wire, OTA inputs) and the VBN coupling take from the reference
+branch, about 140 fF at tt. The rest lets the loop raise the units with the supply's
+slope below its bandwidth, as the out line's switch gates at VSS need} 900 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CK model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 720 0 1 {name=l93 lab=sink}
 C {lab_pin.sym} 700 780 0 1 {name=l94 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CV model=cap_cmim w=20.6e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 720 0 1 {name=l95 lab=VGP}
-C {lab_pin.sym} 800 780 0 1 {name=l96 lab=VSS}
 T {Pin filter} 600 1400 0 0 0.3 0.3 {}
 T {0.5 pF beside the pin's own load filters IBIAS, a high-impedance node at
 the cascode's source} 900 1400 0 0 0.2 0.2 {}

@@ -32,19 +32,7 @@ isum 0 sum pwl 0 -51.2u 2u -51.2u 2.002u 51.2u 12u 51.2u 12.002u -51.2u
 
 * start from the solutions of the three corners, fitted against the supply, so that the
 * operating point converges without gmin stepping
-.nodeset v(ibias)={0.7952-0.3224*(vdd-3.3)-0.1622*(vdd-3.3)**2}
-.nodeset v(vbn)={0.7212-0.3509*(vdd-3.3)-0.1869*(vdd-3.3)**2}
-.nodeset v(vbp)={2.3986+1.3816*(vdd-3.3)+0.2058*(vdd-3.3)**2}
-.nodeset v(vgp)={2.3069+1.3202*(vdd-3.3)+0.1624*(vdd-3.3)**2}
-.nodeset v(dref)={2.6584+0.6270*(vdd-3.3)-0.2378*(vdd-3.3)**2}
-.nodeset v(ref_drain)={2.6597+0.6269*(vdd-3.3)-0.2369*(vdd-3.3)**2}
-.nodeset v(xbias.vg)={1.6331-0.7621*(vdd-3.3)-0.3883*(vdd-3.3)**2}
-.nodeset v(xbias.x)={3.2938+0.9939*(vdd-3.3)-0.0043*(vdd-3.3)**2}
-.nodeset v(xbias.rc)={1.5282+1.7685*(vdd-3.3)+0.4159*(vdd-3.3)**2}
-.nodeset v(xbias.sink)={0.7638-0.3354*(vdd-3.3)-0.1900*(vdd-3.3)**2}
-.nodeset v(xbias.stack)={0.7209-0.3508*(vdd-3.3)-0.1871*(vdd-3.3)**2}
-.nodeset v(xbias.su)={3.2980+0.9982*(vdd-3.3)-0.0013*(vdd-3.3)**2}
-.nodeset v(xbias.vcp)={1.5816+0.8969*(vdd-3.3)-0.1321*(vdd-3.3)**2}
+.include ../bias_nodesets.spice
 .nodeset v(xamp.tail)={0.12*vdd+2.15} v(xamp.yl)={1.81-0.36*vdd} v(xamp.gn)={1.81-0.34*vdd}
 .nodeset v(xamp.xl)={1.31*vdd-2.02} v(xamp.gp)={1.45*vdd-2.19}
 .nodeset v(xamp.vabp)={2.02*vdd-5.24} v(xamp.vabn)={3.92-0.72*vdd}
