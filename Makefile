@@ -82,7 +82,8 @@ sim: all
 	@echo "make sim: full-scale steps at tt, 27, -40 and 125 C (about 1.5 minutes)"
 	signoff sim signoff/thedra.toml fullscale --corner tt
 
-# nodesets of the static benches, from supply ramps at the three corners; run after a circuit change
+# nodesets of the static benches and of the bias cell in the block decks, from supply ramps at
+# the three corners; run after a circuit change
 .PHONY: nodesets
 nodesets: all
 	signoff sim signoff/thedra.toml nodesets

@@ -60,11 +60,13 @@ proc quadratic {values} {
     return [format "%.4f%+.4f*(vdd-3.3)%+.4f*(vdd-3.3)**2" $typical $slope $curve]
 }
 
+# OUTPUT "-" writes the bias file alone, from the state of code 0
 if {[llength $argv] != 3} {
-    puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT BIAS_OUTPUT"
+    puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT|- BIAS_OUTPUT"
     exit 2
 }
 lassign $argv folder output bias_output
+if {$output eq "-"} { set states {0} }
 
 # read every corner and state
 foreach corner $corners {
@@ -75,8 +77,26 @@ foreach corner $corners {
     }
 }
 
+# write the bias cell's nodes for the block decks, from the state of code 0
+set names [lsort [dict keys $data(tt,0)]]
+set bias_lines {}
+foreach node $names {
+    set name [bias_name $node]
+    if {$name eq ""} continue
+    set values [lmap corner $corners {dict get $data($corner,0) $node}]
+    lappend bias_lines ".nodeset $name={[quadratic $values]}"
+}
+if {[llength $bias_lines] < 6} { error "nodesets: only [llength $bias_lines] nodes of the bias cell found" }
+set channel [open $bias_output w]
+puts $channel "* THEDRA bias cell nodesets for the block decks"
+puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets); do not edit."
+puts $channel "* Each node of the bias cell at code 0, as a quadratic in the supply through the three corners."
+puts $channel [join $bias_lines \n]
+close $channel
+puts "nodesets: [llength $bias_lines] bias nodes written to $bias_output"
+if {$output eq "-"} exit
+
 # write one line a node
-set names [lsort [dict keys $data(tt,512)]]
 set lines {}
 foreach node $names {
     if {$node in {v(vdd) v(vddl)} || [string match {v(*_source)} $node]} continue
@@ -107,23 +127,6 @@ foreach node $names {
     }
     lappend lines ".nodeset $node={ci_on ? $pick(cal) : $normal}"
 }
-
-# write the bias cell's nodes for the block decks, from the state of code 512
-set bias_lines {}
-foreach node $names {
-    set name [bias_name $node]
-    if {$name eq ""} continue
-    set values [lmap corner $corners {dict get $data($corner,512) $node}]
-    lappend bias_lines ".nodeset $name={[quadratic $values]}"
-}
-if {[llength $bias_lines] < 6} { error "nodesets: only [llength $bias_lines] nodes of the bias cell found" }
-set channel [open $bias_output w]
-puts $channel "* THEDRA bias cell nodesets for the block decks"
-puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets); do not edit."
-puts $channel "* Each node of the bias cell at code 512, as a quadratic in the supply through the three corners."
-puts $channel [join $bias_lines \n]
-close $channel
-puts "nodesets: [llength $bias_lines] bias nodes written to $bias_output"
 
 set channel [open $output w]
 puts $channel "* THEDRA nodesets for the static benches"
