@@ -101,6 +101,96 @@ Nodeset ramp stops at ss_cold after the bias change
    transient reads; the static benches still see it as DC). ``make nodesets`` then completes at
    the three corners in 65 s and the file is written again.
 
+Rejection across the band at the end codes
+   The CI run's ``psrr`` data gave 47 dB at 100 kHz at codes 0 and 1023 (42.7 dB at ff_hot), but
+   28 to 29 dB at 280 kHz and 23 to 26 dB at 1 MHz. The gate line hung on the follower MSF, whose
+   drain sat on VSS, and the 100 kHz figure rested on CK and CV (previous notes). MSF and CV are
+   gone. VGP now sits on the diode MCS (40 unit-sized devices, 8 uA), and its current comes from
+   a cascoded NMOS sink (MNK, eight 2/2 um devices, under the 4/1 um cascode MNKC on VG). The
+   reference loop sets that sink through an inverting stage whose input is referred to VDD: RC
+   keeps its capacitor to VDD and drives MT, a 1/20 um PMOS from VDD (about 1 uA at 1.9 V VSG),
+   into the NMOS diode MND, which MNK mirrors eight times. Above the loop bandwidth VGP is
+   therefore VDD minus the VSG of MCS at a fixed current. CC is 6 pF (63 um square), which puts
+   the loop's crossover near 40 kHz, well below the pole of MCS with the 55 pF of gates (about
+   125 kHz). The cell draws 13.1 uA from VDD at tt and ff_hot, IBIAS included.
+
+   The gate line is not the only path. A copy of the ``psrr`` deck at tt, code 0, with VGP forced
+   by an ideal source to VDD minus its operating VSG, gives 43.6 dB at 100 kHz, 33.8 dB at
+   316 kHz and 24.5 dB at 1 MHz (43.2, 33.5 and 24.5 dB at ss_cold, 43.9, 34.2 and 24.5 dB at
+   ff_hot). An ammeter between the out line's cascode and SUM in that deck shows the line
+   current moving by 0.69 %/V at 100 kHz, in quadrature and in proportion to frequency. The
+   current goes into the gates of the out line's bit switches, which sit at VSS while they are
+   on. With those gates driven from a source that follows VDD instead, the same deck gives
+   0.025 %/V. The reference switches lose the same share, so the loop returns it only below its
+   bandwidth. Note that 40 dB at 300 kHz at the end codes cannot be reached with any gate-line
+   driver while the bit switches are driven from VSS. The switches and their level shifters
+   are where the rest of the repair has to be made, for example with a low level that follows
+   VDD.
+
+   The reference branch also loses current into the ground capacitance of DREF (wire, OTA
+   inputs) and through the VBN coupling into the sink, 141 fF worth at tt (an ammeter at each
+   side of RC in the deck above). Without CK the loop copies that into the units, and code 0
+   falls to 20.3 dB at 100 kHz. CK stays, as 10.5 by 10.5 um (about 160 fF), so that it returns
+   that current and, below the loop bandwidth, lets the units follow the switch loss. With the
+   slower loop the figure depends on CK less sharply than before, but CK is still a
+   cancellation: CK at 9, 9.5 and 10 um gives 38.7, 41.2 and 43.9 dB at code 0 at 100 kHz at
+   tt, and a change of the OTAs' input capacitance moves it likewise. From the last runs at
+   each corner (``signoff sim signoff/thedra.toml psrr --corner X``, ``gateline`` and
+   ``startup`` likewise):
+
+   ==========================  ========  ========  ========
+   figure                      tt        ss_cold   ff_hot
+   ==========================  ========  ========  ========
+   code 0, 10-300 kHz (dB)     34.7      35.2      34.2
+   code 0, 100 kHz (dB)        44.3      42.0      43.8
+   code 0, 1 MHz (dB)          24.7      24.8      24.6
+   code 512, 10-300 kHz (dB)   50.8      50.8      50.6
+   code 512, 100 kHz (dB)      64.0      63.7      64.9
+   code 512, 1 MHz (dB)        34.8      35.0      34.3
+   code 1023, 10-300 kHz (dB)  33.3      33.6      33.1
+   code 1023, 100 kHz (dB)     43.0      41.0      42.8
+   code 1023, 1 MHz (dB)       24.5      24.3      25.2
+   ``pm_bias`` (deg)           76.0      77.6      74.1
+   UGB of the loop (kHz)       40.5      41.5      37.9
+   ``start_us`` (us)           17.6      18.6      16.4
+   ``vgp_settle_us`` (us)      15.3      15.6      15.2
+   ==========================  ========  ========  ========
+
+   The band rows at codes 0 and 1023 are therefore missed at every corner and stand in the
+   pending list, and the 1 MHz stretch rows are missed at all three codes. Start-up is slower
+   than with the follower (3.8 to 4.8 us before), because the loop is about four times slower.
+   The assist pulls RC to about 0.7 V, and after its release RC climbs on the small excess of
+   the reference current into 6 pF. ``start_us`` is within 20 us at every corner, with 1.4 us
+   to spare at ss_cold. The ``outpath`` bench gives the same INL as before (0.017, 0.011 and
+   0.090 LSB), and ``model --corner tt --samples 0`` gives trim code 32 and an INL of
+   0.009 LSB.
+
+   These attempts missed, each run by hand on a copy of the ``psrr`` deck with the cell edited
+   in its netlist unless said otherwise:
+
+   - CC at 3 pF, MT at 1/10 um (UGB 102 kHz, 57.8 degrees from ``gateline`` at tt) and CK at
+     140 fF gave 40.0 and 39.8 dB at codes 0 and 1023 at 100 kHz and 30.3 dB at 300 kHz at tt
+     (``signoff sim signoff/thedra.toml psrr --corner tt``). CK at 8 and 11 um gave 29.4 and
+     32.1 dB at 100 kHz, so the figure rested on a cancellation as sharp as before.
+   - CC at 6 pF, MT at 1/20 um and CK at 9.5 um gave 41.2, 41.7 and 39.5 dB at code 0 and
+     40.5, 40.8 and 39.1 dB at code 1023 at 100 kHz at tt, ss_cold and ff_hot
+     (``signoff sim signoff/thedra.toml psrr --corner tt,ss_cold,ff_hot``).
+   - A faster loop, CC at 50 um with CK at 10.5 um, gave 37.8 dB at code 0 at 100 kHz at
+     ss_cold, and CC at 45 um with CK at 11 um 32.1 dB there.
+   - CC at 9 pF (77 um) with MT at 1/15 um and CK at 9.5 um gave 41.7 dB at code 0 at tt,
+     0.5 dB above CC at 6 pF with the same CK, for 1960 um2 more MIM.
+
+Nodeset ramp still stops at ss_cold with the new driver
+   ``make nodesets`` stops at ss_cold in the states of code 512 and of the calibration, at
+   8.76 us with "timestep too small" at node ``ibias``, while tt and ff_hot complete. The
+   committed ``benches/nodesets.spice`` was kept, without its line on the removed capacitor CV,
+   and the static benches converge from it with no gmin or source stepping at the three
+   corners (``psrr``, ``gateline``). The bias cell's nodesets for the block decks now sit in
+   ``benches/bias_nodesets.spice``, which ``scripts/nodesets.tcl`` writes from the state of code
+   0, which completed at every corner. Written with ``-`` in place of the static file, it
+   writes the bias file alone, as was done here from ``signoff sim signoff/thedra.toml nodesets``
+   at tt and ss_cold and then at ff_hot.
+
 Sink mirror
 -----------
 
