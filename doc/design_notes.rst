@@ -133,8 +133,11 @@ Rejection across the band at the end codes
    falls to 20.3 dB at 100 kHz. CK stays, as 10.5 by 10.5 um (about 160 fF), so that it returns
    that current and, below the loop bandwidth, lets the units follow the switch loss. With the
    slower loop the figure depends on CK less sharply than before, but CK is still a
-   cancellation: CK at 9, 9.5 and 10 um gives 38.7, 41.2 and 43.9 dB at code 0 at 100 kHz at
-   tt, and a change of the OTAs' input capacitance moves it likewise. From the last runs at
+   cancellation. CK at 9, 9.5, 10, 11 and 11.5 um gives 38.7, 41.2, 43.9, 41.6 and 38.5 dB at
+   code 0 at 100 kHz at tt, and at 11 um ss_cold falls to 38.6 dB (38.1 dB at code 1023), so
+   the 100 kHz rows hold at every corner only for CK between about 10 and 10.5 um, a window of
+   about 15 fF. A change of the OTAs' input capacitance or of the DREF wire moves the optimum
+   by as much. From the last runs at
    each corner (``signoff sim signoff/thedra.toml psrr --corner X``, ``gateline`` and
    ``startup`` likewise):
 
