@@ -168,6 +168,12 @@ Rejection across the band at the end codes
    0.090 LSB), and ``model --corner tt --samples 0`` gives trim code 32 and an INL of
    0.009 LSB.
 
+   The planted faults follow the new cell. ``cc_side_slip`` (CC drawn 6.3 um square) gives
+   ``pm_bias`` of 7.9, 8.9 and 7.0 degrees at tt, ss_cold and ff_hot with the crossover near
+   0.5 MHz, and ``assist_drain_slip`` (MSU's drain on VDD) gives ``start_us`` of 28.99 us at all
+   three corners in under 3 minutes a run (``gateline`` and ``startup`` on a copy with the patch
+   applied, after ``make netlists``).
+
    These attempts missed, each run by hand on a copy of the ``psrr`` deck with the cell edited
    in its netlist unless said otherwise:
 
