@@ -9,10 +9,10 @@ vref vref_source 0 {vdd/2}
 rvref vref vref_source 10k
 
 * bias cell with the array's 10-unit reference, which closes its gate-line loop
-xbias vdd 0 ibias dref vgp vbn vbp bias
+xbias vdd 0 ibias dref vgp vbn vbp vswl refd bias
 xref_top ref_mid vgp vdd vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=10
 xref_bot ref_drain vgp ref_mid vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=10
-xref_switch dref 0 ref_drain vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 m=10
+xref_switch refd vswl ref_drain vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 m=10
 
 * normal mode, held at the level shifters' 3.3 V level through 100 Ohm
 vhigh high_source 0 {vdd}

@@ -71,7 +71,8 @@ proc model::units_deck {netlist} {
     }
     set switch [device $array XSR]
     set size [dict get $switch parameters]
-    append deck [format "xsr dref 0 ref_drain vdd %s w=%s l=%s ng=%s m=%s\n" [dict get $switch model] \
+    lassign [lmap node [lrange [dict get $switch nodes] 0 1] {expr {[string equal -nocase $node VSS] ? 0 : [string tolower $node]}}] drain gate
+    append deck [format "xsr %s %s ref_drain vdd %s w=%s l=%s ng=%s m=%s\n" $drain $gate [dict get $switch model] \
         [dict get $size w] [dict get $size l] [dict get $size ng] [dict get $size m]]
 
     # bits

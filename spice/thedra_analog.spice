@@ -32,9 +32,9 @@ xlclk VDDL VDD VSS CMPCLK clkh clkhb lshift_up
 xlcomp VDDL VDD VSS comph COMP lshift_down
 
 * bias and unit array
-xbias VDD VSS IBIAS dref VGP_D vbn vbp bias
-xarray VDD VSS VGP_L dref b0h b1h b2h b3h b4h b5h b6h b7h b8h b0hb b1hb b2hb b3hb b4hb b5hb b6hb b7hb b8hb
-+ hsh hshb outl dmpl segd array
+xbias VDD VSS IBIAS dref VGP_D vbn vbp vswl refd bias
+xarray VDD VSS VGP_L refd b0h b1h b2h b3h b4h b5h b6h b7h b8h b0hb b1hb b2hb b3hb b4hb b5hb b6hb b7hb b8hb
++ hsh hshb outl dmpl segd vswl array
 
 * out line cascode
 xota_out VDD VSS vbn vbp dref outl OUTG_D ota_n

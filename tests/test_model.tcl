@@ -68,7 +68,7 @@ check "bit 8 has units 0 to 255" {[lsearch $deck_lines "vu_8_255 u_8_255_drain l
 check "segment units 0 to 511" {[lsearch $deck_lines "vs_511 s_511_drain line 0"] >= 0 && [lsearch -glob $deck_lines "vs_512 *"] < 0}
 check "reference units into the reference switch, not the line" {
     [llength [lsearch -all -regexp $deck_lines {^vref_\d+ ref_\d+_drain ref_drain 0$}]] == 10 && [lsearch -glob $deck_lines "vref_* line 0"] < 0}
-check "reference switch keeps its m = 10" {[lsearch $deck_lines "xsr dref 0 ref_drain vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 m=10"] >= 0}
+check "reference switch keeps its m = 10 and its nets" {[lsearch $deck_lines "xsr refd vswl ref_drain vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 m=10"] >= 0}
 check "half step from VDD down its 16 devices to the line" {
     [lsearch $deck_lines "xh0 half_0 vgp vdd vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=1"] >= 0 &&
     [lsearch $deck_lines "xh15 half_15 vgp half_14 vdd sg13_hv_pmos w=0.8u l=7u ng=1 m=1"] >= 0 &&

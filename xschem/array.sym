@@ -23,9 +23,9 @@ T {VSS} 95 34 0 1 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VGP dir=in}
 L 7 -120 20 -100 20 {}
 T {VGP} -95 14 0 0 0.2 0.2 {}
-B 5 117.5 57.5 122.5 62.5 {name=DREF dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=REFD dir=inout}
 L 7 100 60 120 60 {}
-T {DREF} 95 54 0 1 0.2 0.2 {}
+T {REFD} 95 54 0 1 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=B0 dir=in}
 L 7 -120 40 -100 40 {}
 T {B0} -95 34 0 0 0.2 0.2 {}
@@ -95,3 +95,6 @@ T {DMPL} 95 94 0 1 0.2 0.2 {}
 B 5 117.5 117.5 122.5 122.5 {name=SEGD dir=inout}
 L 7 100 120 120 120 {}
 T {SEGD} 95 114 0 1 0.2 0.2 {}
+B 5 117.5 137.5 122.5 142.5 {name=VSWL dir=inout}
+L 7 100 140 120 140 {}
+T {VSWL} 95 134 0 1 0.2 0.2 {}

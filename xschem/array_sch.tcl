@@ -5,16 +5,18 @@ set unit_w 0.8u
 set unit_l 7u
 set switch_w 0.5u
 set switch_l 0.5u
+set driver_w 1u
+set driver_l 0.6u
 
 set out [open [lindex $argv 0] w]
 source [file join [file dirname [info script]] schematic.tcl]
 
 # Write the ports
 puts "array_sch.tcl: writing [lindex $argv 0]"
-set ports [list iopin VDD iopin VSS ipin VGP iopin DREF]
+set ports [list iopin VDD iopin VSS ipin VGP iopin REFD]
 for {set bit 0} {$bit < 9} {incr bit} { lappend ports ipin B$bit }
 for {set bit 0} {$bit < 9} {incr bit} { lappend ports ipin BB$bit }
-lappend ports ipin HS ipin HSB iopin OUTL iopin DMPL iopin SEGD
+lappend ports ipin HS ipin HSB iopin OUTL iopin DMPL iopin SEGD iopin VSWL
 header array_sch.tcl $ports
 
 # Unit stack: two 0.8/7 um devices in series, 11.2 um2 for 0.74 % at 3 sigma over 512 units
@@ -24,10 +26,16 @@ proc stack {prefix x y copies drain} {
 }
 
 # Reference, ten units
-note 0 -460 "Reference: 10 units, held at DREF by the bias cell"
+note 0 -460 "Reference: 10 units, their drain REFD held by the bias cell"
 stack MR 0 -400 10 ref_drain
-mos sg13_hv_pmos SR 0 -240 $switch_w $switch_l 1 DREF VSS ref_drain VDD 10
+mos sg13_hv_pmos SR 0 -240 $switch_w $switch_l 1 REFD VSWL ref_drain VDD 10
 note 60 -250 "always-on copy of a bit switch, so the drop matches the bits"
+
+# Switch driver: an inverter from VDD to its low rail
+proc driver {name x y input output low} {
+    mos sg13_hv_pmos ${name}p $x $y $::driver_w $::driver_l 1 $output $input VDD VDD
+    mos sg13_hv_nmos ${name}n $x [expr {$y + 80}] $::driver_w $::driver_l 1 $output $input $low VSS
+}
 
 # Binary bits, switched between the out line and the dump line
 for {set bit 0} {$bit < 9} {incr bit} {
@@ -35,10 +43,16 @@ for {set bit 0} {$bit < 9} {incr bit} {
     set copies [expr {1 << $bit}]
     note $x -460 "Bit $bit: $copies unit(s)"
     stack MU$bit $x -400 $copies bit$bit
-    mos sg13_hv_pmos SO$bit $x -240 $switch_w $switch_l 1 OUTL B$bit bit$bit VDD $copies
-    mos sg13_hv_pmos SD$bit [expr {$x + 100}] -240 $switch_w $switch_l 1 DMPL BB$bit bit$bit VDD $copies
+    mos sg13_hv_pmos SO$bit $x -240 $switch_w $switch_l 1 OUTL G$bit bit$bit VDD $copies
+    driver DO$bit $x -100 BB$bit G$bit VSWL
+    mos sg13_hv_pmos SD$bit [expr {$x + 100}] -240 $switch_w $switch_l 1 DMPL H$bit bit$bit VDD $copies
+    driver DD$bit [expr {$x + 100}] -100 B$bit H$bit VSS
 }
 note 300 -160 "Switches are 0.5/0.5 um a unit, so every bit drops about 1 mV at 100 nA a unit"
+note 300 60 "An on gate at VSS would take about 0.7 %/V of the line current at 100 kHz from the
+ripple on its channel. The out-line gates turn on to VSWL, which follows VDD, through inverters
+from BB. The dump line's current is lost anyway, so its inverters, from B, turn on to VSS and
+only match the delay."
 
 # Segment feeding the mirror
 set x 2700
@@ -48,7 +62,7 @@ is split into 16 instances to average the width term like the array's units."
 for {set group 0} {$group < 16} {incr group} {
     stack MS$group $x [expr {-400 + 160 * $group}] 32 seg_drain
 }
-mos sg13_hv_pmos SS [expr {$x + 150}] -240 $switch_w $switch_l 1 SEGD VSS seg_drain VDD 512
+mos sg13_hv_pmos SS [expr {$x + 150}] -240 $switch_w $switch_l 1 SEGD VSWL seg_drain VDD 512
 
 # Dump floor
 set x 3000
@@ -64,8 +78,10 @@ for {set index 0} {$index < 16} {incr index} {
     mos sg13_hv_pmos MH$index $x [expr {-400 + 80 * $index}] $unit_w $unit_l 1 $next VGP $previous VDD 1
     set previous $next
 }
-mos sg13_hv_pmos SHO [expr {$x + 150}] 900 $switch_w $switch_l 1 OUTL HSB half VDD 1
-mos sg13_hv_pmos SHD [expr {$x + 250}] 900 $switch_w $switch_l 1 DMPL HS half VDD 1
+mos sg13_hv_pmos SHO [expr {$x + 150}] 900 $switch_w $switch_l 1 OUTL GH half VDD 1
+driver DHO [expr {$x + 150}] 1040 HS GH VSWL
+mos sg13_hv_pmos SHD [expr {$x + 250}] 900 $switch_w $switch_l 1 DMPL HH half VDD 1
+driver DHD [expr {$x + 250}] 1040 HSB HH VSS
 
 # Estimated wire loads
 note 0 1100 "Wire loads for a 160 um square array, about 0.2 fF/um"
@@ -73,6 +89,7 @@ wire_load CW1 0 1200 OUTL 60f VDD
 wire_load CW2 100 1200 DMPL 60f VDD
 wire_load CW3 200 1200 SEGD 40f VDD
 wire_load CW4 300 1200 VGP 120f VDD
-wire_load CW5 400 1200 DREF 20f VDD
+wire_load CW5 400 1200 REFD 20f VDD
+wire_load CW6 500 1200 VSWL 60f
 
 close $out

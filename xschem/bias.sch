@@ -21,6 +21,8 @@ C {iopin.sym} -400 -610 0 0 {name=p4 lab=DREF}
 C {opin.sym} -400 -580 0 0 {name=p5 lab=VGP}
 C {opin.sym} -400 -550 0 0 {name=p6 lab=VBN}
 C {opin.sym} -400 -520 0 0 {name=p7 lab=VBP}
+C {opin.sym} -400 -490 0 0 {name=p8 lab=VSWL}
+C {iopin.sym} -400 -460 0 0 {name=p9 lab=REFD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPI l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=VDD}
@@ -92,16 +94,16 @@ C {lab_pin.sym} 620 20 0 1 {name=l40 lab=VCP}
 C {lab_pin.sym} 620 80 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 620 50 0 1 {name=l42 lab=VSS}
 T {Reference loop} 0 200 0 0 0.4 0.4 {}
-T {Cascode holds the ten reference units at DREF} 60 280 0 0 0.2 0.2 {}
+T {Cascode holds the ten reference units' drain REFD one VSG above VCP} 60 280 0 0 0.2 0.2 {}
 T {Cascoded 1 uA sink; 1.975 um centres the unit at 100 nA
 against the channel-length error of the VBN copy} 360 280 0 0 0.2 0.2 {}
-T {6 pF sets the dominant pole, about 40 kHz UGB and 75 degrees
-with 55 pF on VGP, whose own pole sits near 125 kHz. It returns
+T {3 pF sets the dominant pole, about 80 kHz UGB and 75 degrees
+with 55 pF on VGP, whose own pole sits near 250 kHz. It returns
 to VDD, as does MT's source, so RC follows the supply above the
 loop bandwidth} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MCR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l43 lab=VCP}
-C {lab_pin.sym} 20 270 0 1 {name=l44 lab=DREF}
+C {lab_pin.sym} 20 270 0 1 {name=l44 lab=REFD}
 C {lab_pin.sym} 20 330 0 1 {name=l45 lab=RC}
 C {lab_pin.sym} 20 300 0 1 {name=l46 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MNSC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -114,32 +116,33 @@ C {lab_pin.sym} 280 520 0 0 {name=l51 lab=VBN}
 C {lab_pin.sym} 320 490 0 1 {name=l52 lab=sink}
 C {lab_pin.sym} 320 550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 520 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=63.0e-6 l=63.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CC model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 600 430 0 1 {name=l56 lab=RC}
 T {Gate-line driver} 0 650 0 0 0.4 0.4 {}
-T {Diode of 40 unit-sized devices, 8 uA: VGP sits a unit's VSG under VDD} 60 730 0 0 0.2 0.2 {}
-T {Cascoded 8 uA sink: only a few fF and far under 0.1 uS from VGP to VSS,
+T {Diode of 80 unit-sized devices, 16 uA: VGP sits a unit's VSG under VDD.
+Its gm sets the pole with the 55 pF of gates, so the current buys loop speed} 60 730 0 0 0.2 0.2 {}
+T {Cascoded 16 uA sink: only a few fF and far under 0.1 uS from VGP to VSS,
 so VGP follows VDD above the loop bandwidth} 360 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MCS l=7u w=0.8u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MCS l=7u w=0.8u ng=1 m=80 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l61 lab=VGP}
 C {lab_pin.sym} 20 720 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 20 780 0 1 {name=l63 lab=VGP}
 C {lab_pin.sym} 20 750 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MNKC l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MNKC l=1u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 750 0 0 {name=l57 lab=VG}
 C {lab_pin.sym} 320 720 0 1 {name=l58 lab=VGP}
 C {lab_pin.sym} 320 780 0 1 {name=l59 lab=KS}
 C {lab_pin.sym} 320 750 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 870 0 0 {name=MNK l=2u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 870 0 0 {name=MNK l=2u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 870 0 0 {name=l99 lab=NG}
 C {lab_pin.sym} 320 840 0 1 {name=l100 lab=KS}
 C {lab_pin.sym} 320 900 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 320 870 0 1 {name=l102 lab=VSS}
 T {Inverting stage} 1200 650 0 0 0.3 0.3 {}
 T {1/20 um PMOS, about 1 uA at 1.9 V VSG. Its low gm/I keeps the gain
-from RC to VGP near 0.3, so 6 pF is enough for the dominant pole} 1260 730 0 0 0.2 0.2 {}
-T {NMOS diode, mirrored eight times into the sink} 1560 730 0 0 0.2 0.2 {}
+from RC to VGP near 0.3, so 3 pF is enough for the dominant pole} 1260 730 0 0 0.2 0.2 {}
+T {NMOS diode, mirrored sixteen times into the sink} 1560 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MT l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=l103 lab=RC}
 C {lab_pin.sym} 1220 720 0 1 {name=l104 lab=VDD}
@@ -188,12 +191,12 @@ C {lab_pin.sym} 1000 1030 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 1000 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 970 0 1 {name=l115 lab=NG}
 C {lab_pin.sym} 1100 1030 0 1 {name=l116 lab=VSS}
-T {DREF neutralization} 600 650 0 0 0.3 0.3 {}
-T {160 fF from VDD into the sink node returns to RC the current that the ground
-capacitance of DREF (wire, OTA inputs) and the VBN coupling take from the reference
-branch, about 140 fF at tt. The rest lets the loop raise the units with the supply's
-slope below its bandwidth, as the out line's switch gates at VSS need} 900 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CK model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
+T {Reference neutralization} 600 650 0 0 0.3 0.3 {}
+T {54 fF from VDD into the sink node returns the current that the ground capacitance of
+the VBP and VBN lines takes from the reference and its sink with the supply's ripple.
+It matches capacitance to capacitance, so it holds across the band: 5.5 to 6.5 um keeps
+the end codes above 40 dB to 300 kHz at tt} 900 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CK model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 720 0 1 {name=l93 lab=sink}
 C {lab_pin.sym} 700 780 0 1 {name=l94 lab=VDD}
 T {Pin filter} 600 1400 0 0 0.3 0.3 {}
@@ -202,3 +205,49 @@ the cascode's source} 900 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1500 0 0 {name=CI model=cap_cmim w=18.0e-6 l=18.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1470 0 1 {name=l97 lab=IBIAS}
 C {lab_pin.sym} 700 1530 0 1 {name=l98 lab=VSS}
+T {Switch-on level} 0 1650 0 0 0.4 0.4 {}
+T {Two 2/2 um diodes from VDD put VSWL about 2.2 V under VDD. The out-line switches
+turn on to VSWL, so their gates follow VDD and take no current from the line with the ripple} 60 1730 0 0 0.2 0.2 {}
+T {2 uA sink, two VBN copies: its few fF and 20 MOhm to VSS
+leave VSWL following VDD to about 1 %} 360 1880 0 0 0.2 0.2 {}
+T {5 pF to VDD holds VSWL while a full-scale step turns
+511 switch gates on to it, about 1.5 pC, so it moves about 0.3 V} 660 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1750 0 0 {name=MW1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1750 0 0 {name=l117 lab=W1}
+C {lab_pin.sym} 20 1720 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 20 1780 0 1 {name=l119 lab=W1}
+C {lab_pin.sym} 20 1750 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MW2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1900 0 0 {name=l121 lab=VSWL}
+C {lab_pin.sym} 20 1870 0 1 {name=l122 lab=W1}
+C {lab_pin.sym} 20 1930 0 1 {name=l123 lab=VSWL}
+C {lab_pin.sym} 20 1900 0 1 {name=l124 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=MWS l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1900 0 0 {name=l125 lab=VBN}
+C {lab_pin.sym} 320 1870 0 1 {name=l126 lab=VSWL}
+C {lab_pin.sym} 320 1930 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 320 1900 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CSW model=cap_cmim w=58.0e-6 l=58.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1770 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 700 1830 0 1 {name=l130 lab=VSWL}
+C {sg13g2_pr/cap_cpara.sym} 900 1800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 900 1770 0 1 {name=l131 lab=VSWL}
+C {lab_pin.sym} 900 1830 0 1 {name=l132 lab=VSS}
+T {Line reference} 0 2050 0 0 0.4 0.4 {}
+T {A copy of the reference branch sets DREF for the line OTAs, so their input and wire
+capacitance to VSS draws its ripple current from this copy and never from the reference
+that the loop compares. Ten unit-sized devices and a copy of MCR put DREF at REFD} 60 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2150 0 0 {name=MDU l=14u w=0.8u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2150 0 0 {name=l133 lab=VGP}
+C {lab_pin.sym} 20 2120 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 20 2180 0 1 {name=l135 lab=DREF}
+C {lab_pin.sym} 20 2150 0 1 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MCD l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2300 0 0 {name=l137 lab=VCP}
+C {lab_pin.sym} 20 2270 0 1 {name=l138 lab=DREF}
+C {lab_pin.sym} 20 2330 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 2300 0 1 {name=l140 lab=VDD}
+T {REFD runs from the array inside the VDD mesh, so its wire load is to VDD} 660 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 2200 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 2170 0 1 {name=l141 lab=REFD}
+C {lab_pin.sym} 700 2230 0 1 {name=l142 lab=VDD}

@@ -8,12 +8,12 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 -100 160 100 160 {}
-L 4 -100 0 -100 160 {}
-L 4 100 0 100 160 {}
-T {@symname} -60 170 0 0 0.3 0.3 {}
+L 4 -100 200 100 200 {}
+L 4 -100 0 -100 200 {}
+L 4 100 0 100 200 {}
+T {@symname} -60 210 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
-T {written by scripts/symbols.tcl} -60 200 0 0 0.15 0.15 {}
+T {written by scripts/symbols.tcl} -60 240 0 0 0.15 0.15 {}
 B 5 117.5 17.5 122.5 22.5 {name=VDD dir=inout}
 L 7 100 20 120 20 {}
 T {VDD} 95 14 0 1 0.2 0.2 {}
@@ -35,3 +35,9 @@ T {VBN} 95 114 0 1 0.2 0.2 {}
 B 5 117.5 137.5 122.5 142.5 {name=VBP dir=out}
 L 7 100 140 120 140 {}
 T {VBP} 95 134 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=VSWL dir=out}
+L 7 100 160 120 160 {}
+T {VSWL} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=REFD dir=inout}
+L 7 100 180 120 180 {}
+T {REFD} 95 174 0 1 0.2 0.2 {}

@@ -9,9 +9,9 @@ ribias ibias 0 1g
 cibias ibias 0 1p
 
 * bias cell and unit array, every bit and the half step on the dump line
-xbias vdd 0 ibias dref vgp vbn vbp bias
-xarray vdd 0 vgp dref vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0
-+ 0 vdd outl dmpl segd array
+xbias vdd 0 ibias dref vgp vbn vbp vswl refd bias
+xarray vdd 0 vgp refd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0
++ 0 vdd outl dmpl segd vswl array
 
 * out line into the amplifier's virtual ground, dump line to VSS
 vline line 0 {vdd/2}

@@ -7,7 +7,7 @@ ribias ibias 0 1g
 cibias ibias 0 1p
 
 * bias cell; the unrolled reference below closes its gate-line loop
-xbias vdd 0 ibias dref vgp vbn vbp bias
+xbias vdd 0 ibias dref vgp vbn vbp vswl refd bias
 
 * every line held at DREF, as its active cascode holds it
 eline line 0 dref 0 1

@@ -1,8 +1,8 @@
 * THEDRA array and cascode, as netlisted for the model's units run
-.subckt array VDD VSS VGP DREF B0 B1 B2 B3 B4 B5 B6 B7 B8 BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 HS HSB OUTL DMPL SEGD
+.subckt array VDD VSS VGP REFD B0 B1 B2 B3 B4 B5 B6 B7 B8 BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 HS HSB OUTL DMPL SEGD
 XMRa MR_mid VGP VDD VDD sg13_hv_pmos w=0.8u l=7u ng=1 m=10
 XMRb ref_drain VGP MR_mid VDD sg13_hv_pmos w=0.8u l=7u ng=1 m=10
-XSR DREF VSS ref_drain VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=10
+XSR REFD VSWL ref_drain VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=10
 XMU0a MU0_mid VGP VDD VDD sg13_hv_pmos w=0.8u l=7u ng=1 m=1
 XMU0b bit0 VGP MU0_mid VDD sg13_hv_pmos w=0.8u l=7u ng=1 m=1
 XMU1a MU1_mid VGP VDD VDD sg13_hv_pmos w=0.8u l=7u ng=1 m=2
