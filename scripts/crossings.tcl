@@ -18,6 +18,8 @@ namespace eval crossings {
         {fs_hot fs 3.0 1.08 125 {} {} {} "fast NMOS and slow PMOS, hot"}
         {ff_hot_wcs ff 3.6 1.32 125 wcs wcs bcs "fast and hot devices with slow passives"}
         {ss_cold_bcs ss 3.0 1.08 -40 bcs bcs wcs "slow and cold devices with fast passives"}
+        {ff_cold_wcs ff 3.6 1.32 -40 wcs wcs bcs "fast devices cold at the high supplies with slow passives, where the amplifier rang"}
+        {ff_cold_bcs ff 3.6 1.32 -40 bcs bcs bcs "fast devices cold at the high supplies with fast passives"}
     }
 
     variable jobs 3

@@ -198,6 +198,16 @@ proc figures::loop_margin {voltage current} {
     return [measure::phase_margin {*}[loop_response $voltage $current]]
 }
 
+# Unity-gain frequency, phase margin and gain margin of one loop from its two injection runs,
+# as a dict of ugf, pm_deg, gm_found, gm_frequency and gm_db (see measure::gain_margin)
+proc figures::loop_margins {voltage current} {
+    set response [loop_response $voltage $current]
+    lassign [measure::phase_margin {*}$response] ugf margin
+    set gain [measure::gain_margin {*}$response]
+    return [dict create ugf $ugf pm_deg $margin gm_found [dict get $gain found] \
+        gm_frequency [dict get $gain frequency] gm_db [dict get $gain margin_db]]
+}
+
 # Figures of the transfer bench from its table of code and volts: the worst INL against the
 # line through codes 0 and 1023 (its size, and with its sign), that line's LSB, and the step from 511 to 512 at trim 32
 namespace eval figures {

@@ -173,8 +173,12 @@ proc measure::average {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Unity-gain frequency and phase margin of a loop gain given as real and imaginary parts
-proc measure::phase_margin {frequencies real imaginary} {
+# Magnitudes and unwrapped phases in degrees of a loop gain given as real and imaginary parts.
+# The loop must start above one and near zero degrees.
+proc measure::loop_phases {real imaginary} {
+    if {[llength $real] < 2 || [llength $real] != [llength $imaginary]} {
+        error "measure: the loop gain needs two or more points with both parts"
+    }
     set pi [expr {acos(-1)}]
     set previous_phase {}
     set offset 0.0
@@ -197,6 +201,12 @@ proc measure::phase_margin {frequencies real imaginary} {
     if {[lindex $phases 0] > 45.0 || [lindex $phases 0] < -45.0} {
         error "measure: the loop gain starts at [format %.1f [lindex $phases 0]] degrees, not near zero (positive feedback or a reversed probe)"
     }
+    return [list $magnitudes $phases]
+}
+
+# Unity-gain frequency and phase margin of a loop gain given as real and imaginary parts
+proc measure::phase_margin {frequencies real imaginary} {
+    lassign [loop_phases $real $imaginary] magnitudes phases
     set count [llength $frequencies]
     for {set index 1} {$index < $count} {incr index} {
         set m0 [lindex $magnitudes [expr {$index - 1}]]
@@ -213,6 +223,50 @@ proc measure::phase_margin {frequencies real imaginary} {
         }
     }
     error "measure: the loop gain never falls through one"
+}
+
+# Gain margin of a loop gain given as real and imaginary parts: how far in dB the magnitude lies
+# below one where the unwrapped phase passes -180 degrees (or -540, ...), the smallest of them
+# when it passes more than once. The result is a dict of found, frequency and margin_db. When
+# the phase never reaches -180 degrees within the run, found is 0, frequency is the highest
+# frequency of the run, and margin_db is the magnitude there in dB below one, which is only a
+# bound within the run.
+proc measure::gain_margin {frequencies real imaginary} {
+    lassign [loop_phases $real $imaginary] magnitudes phases
+    if {[llength $frequencies] != [llength $magnitudes]} {
+        error "measure: [llength $frequencies] frequencies for [llength $magnitudes] points of the loop gain"
+    }
+    set found 0
+    set worst_frequency ""
+    set worst_margin ""
+    set count [llength $frequencies]
+    for {set index 1} {$index < $count} {incr index} {
+        set p0 [lindex $phases [expr {$index - 1}]]
+        set p1 [lindex $phases $index]
+        # odd multiples of -180 degrees passed between the two points, either way
+        set turns [expr {int(floor((-min($p0, $p1) - 180.0) / 360.0))}]
+        for {set turn 0} {$turn <= $turns} {incr turn} {
+            set level [expr {-180.0 - 360.0 * $turn}]
+            if {!(($p0 > $level && $p1 <= $level) || ($p0 < $level && $p1 >= $level))} continue
+            set fraction [expr {($level - $p0) / ($p1 - $p0)}]
+            set f0 [lindex $frequencies [expr {$index - 1}]]
+            set f1 [lindex $frequencies $index]
+            set m0 [lindex $magnitudes [expr {$index - 1}]]
+            set m1 [lindex $magnitudes $index]
+            set frequency [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
+            set margin [expr {-20.0 * log10($m0) - $fraction * 20.0 * (log10($m1) - log10($m0))}]
+            if {!$found || $margin < $worst_margin} {
+                set worst_frequency $frequency
+                set worst_margin $margin
+            }
+            set found 1
+        }
+    }
+    if {!$found} {
+        set worst_frequency [lindex $frequencies end]
+        set worst_margin [expr {-20.0 * log10([lindex $magnitudes end])}]
+    }
+    return [dict create found $found frequency $worst_frequency margin_db $worst_margin]
 }
 
 # Loop gain from the two runs of a double injection (voltage run, current run)

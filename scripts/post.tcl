@@ -16,15 +16,30 @@ proc print_all {result} {
     dict for {name value} $result { measure::figure $name $value }
 }
 
-# phase margin and unity-gain frequency of one loop from its two injection runs
-proc loop_figures {loop index figure} {
+# phase margin, unity-gain frequency and gain margin of one loop from its two injection runs.
+# Where the phase stays above -180 degrees to the top of the run, the gain margin is not known:
+# the state's figure is then gm_LOOP_STATE_top_db, the gain at the top frequency below one, and
+# gm_LOOP_STATE_found is 0.
+proc loop_figures {loop index figure {gain_figure ""}} {
     set voltage [measure::read_wrdata loop_${loop}_${index}_v.txt {ret_re ret_im fwd_re fwd_im}]
     set current [measure::read_wrdata loop_${loop}_${index}_i.txt {probe_re probe_im}]
-    lassign [figures::loop_margin $voltage $current] ugf margin
+    set margins [figures::loop_margins $voltage $current]
     set state [dict get {1 zero 2 full 3 cal 4 mid} $index]
-    measure::figure $figure $margin
-    measure::figure pm_${loop}_${state}_deg $margin
-    measure::figure ugf_${loop}_${state}_khz [expr {$ugf / 1e3}]
+    measure::figure $figure [dict get $margins pm_deg]
+    measure::figure pm_${loop}_${state}_deg [dict get $margins pm_deg]
+    measure::figure ugf_${loop}_${state}_khz [expr {[dict get $margins ugf] / 1e3}]
+
+    set gain [dict get $margins gm_db]
+    set found [dict get $margins gm_found]
+    measure::figure gm_${loop}_${state}_found $found
+    if {$found} {
+        measure::figure gm_${loop}_${state}_db $gain
+        measure::figure gm_${loop}_${state}_mhz [expr {[dict get $margins gm_frequency] / 1e6}]
+    } else {
+        puts "post: $loop in state $state: the phase stays above -180 degrees up to [format %.3g [dict get $margins gm_frequency]] Hz, so its gain margin is not known"
+        measure::figure gm_${loop}_${state}_top_db $gain
+    }
+    if {$gain_figure ne ""} { measure::figure $gain_figure $gain }
 }
 
 set bench [lindex $argv 0]
@@ -52,19 +67,20 @@ switch -- $bench {
     stability {
         # loop, state (1: code 0, 2: code 1023, 3: code 512 with C_int on SUM, 4: code 512),
         # figure; rows hold the margin at codes 0, 512 and 1023, and the calibration state apart
-        foreach {loop index figure} {
-            amp 1 pm_amp_deg  amp 2 pm_amp_deg  amp 4 pm_amp_deg  amp 3 pm_amp_deg_cal
-            outg 1 pm_out_deg  outg 2 pm_out_deg
-            dmpg 1 pm_dump_deg  segg 1 pm_segment_deg  mirg 1 pm_mirror_deg
+        foreach {loop index figure gain_figure} {
+            amp 1 pm_amp_deg gm_amp_db  amp 2 pm_amp_deg gm_amp_db  amp 4 pm_amp_deg gm_amp_db
+            amp 3 pm_amp_deg_cal gm_amp_db
+            outg 1 pm_out_deg gm_out_db  outg 2 pm_out_deg gm_out_db
+            dmpg 1 pm_dump_deg gm_dump_db  segg 1 pm_segment_deg gm_segment_db  mirg 1 pm_mirror_deg gm_mirror_db
         } {
-            loop_figures $loop $index $figure
+            loop_figures $loop $index $figure $gain_figure
         }
     }
     outpath {
         print_all [figures::outpath [measure::read_wrdata outpath.txt {out vref}]]
     }
     gateline {
-        loop_figures vgp 1 pm_bias_deg
+        loop_figures vgp 1 pm_bias_deg gm_bias_db
     }
     transfer {
         print_all [figures::transfer [linearity::read_table transfer.txt]]

@@ -70,6 +70,19 @@ check "no figure at all" {[dict get [crossings::judge $gain {hot {} cold {}}] ve
 check "a typical-only row is not judged" {[dict get [crossings::judge $current {hot 812}] verdict] eq "typical only"}
 check "a stretch row says so" {[dict get [crossings::judge $delay {hot 2.4}] verdict] eq "stretch, missed at every corner"}
 
+puts "crossing corners"
+set written [file join [file dirname [info script]] .. build crossings test_config.toml]
+crossings::write_config $written
+set channel [open $written r]
+set text [read $channel]
+close $channel
+foreach {name res} {ff_cold_wcs wcs ff_cold_bcs bcs} {
+    set pattern "*name = \"$name\"\nprocess = \"ff\"\nvdd = 3.6\ntemp = -40\nres = \"$res\"\ncap = \"$res\"\nhbt = \"bcs\"\nparams = {vddl = 1.32}*"
+    check "fast devices at 3.6 V and -40 C with $res passives" {[string match $pattern $text]}
+}
+check "the typical corner is not written again" {![string match {*name = "tt"*} $text]}
+check "the configuration includes the project's" {[string match {*include = \["signoff/thedra.toml"\]*} $text]}
+
 puts "page"
 set crossings::benches {demo}
 set crossings::corners {{hot ff 3.0 1.08 125 bcs bcs bcs "hot"} {cold ss 3.0 1.08 -40 wcs wcs wcs "cold"}}

@@ -92,6 +92,148 @@ check_near "phase margin of the two-pole loop" $margin $expected_margin 0.5
 check_error "positive feedback fails" {measure::phase_margin $frequencies [lmap v $real {expr {-$v}}] [lmap v $imaginary {expr {-$v}}]} "*not near zero*"
 check_error "a loop below one fails" {measure::phase_margin $frequencies [lmap v $real {expr {$v * 1e-4}}] [lmap v $imaginary {expr {$v * 1e-4}}]} "*below one*"
 
+puts "gain margin"
+# T = A / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), A = 1000, p1 = 1 kHz, p2 = 5 MHz, p3 = 20 MHz
+proc three_pole {f} {
+    set re 1000.0
+    set im 0.0
+    foreach pole {1e3 5e6 20e6} {
+        set x [expr {$f / $pole}]
+        set d [expr {1.0 + $x * $x}]
+        lassign [list [expr {($re + $im * $x) / $d}] [expr {($im - $re * $x) / $d}]] re im
+    }
+    return [list $re $im]
+}
+proc response {body from decades points} {
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set index 0} {$index <= $decades * $points} {incr index} {
+        set f [expr {$from * 10.0 ** ($index / double($points))}]
+        lassign [apply [list f $body] $f] re im
+        lappend frequencies $f
+        lappend real $re
+        lappend imaginary $im
+    }
+    return [list $frequencies $real $imaginary]
+}
+lassign [response {three_pole $f} 10.0 8 20] frequencies real imaginary
+# -180 degrees by bisection on the exact phase
+set low 1e6
+set high 1e9
+for {set step 0} {$step < 100} {incr step} {
+    set middle [expr {sqrt($low * $high)}]
+    set phase 0.0
+    foreach pole {1e3 5e6 20e6} { set phase [expr {$phase + atan($middle / $pole) * 180 / acos(-1)}] }
+    if {$phase < 180.0} { set low $middle } else { set high $middle }
+}
+lassign [three_pole $low] re im
+set expected_gain [expr {-20.0 * log10(hypot($re, $im))}]
+set margin [measure::gain_margin $frequencies $real $imaginary]
+check "the three-pole loop reaches -180 degrees" {[dict get $margin found] == 1}
+check_near "frequency of -180 degrees" [expr {[dict get $margin frequency] / $low}] 1.0 0.01
+check_near "gain margin of the three-pole loop" [dict get $margin margin_db] $expected_gain 0.1
+check "the three-pole margin is about 28 dB" {$expected_gain > 27.0 && $expected_gain < 29.0}
+set doubled [measure::gain_margin $frequencies [lmap v $real {expr {2 * $v}}] [lmap v $imaginary {expr {2 * $v}}]]
+check_near "twice the gain takes 6.02 dB off the margin" [expr {[dict get $margin margin_db] - [dict get $doubled margin_db]}] 6.0206 0.01
+check_error "positive feedback fails" {measure::gain_margin $frequencies [lmap v $real {expr {-$v}}] [lmap v $imaginary {expr {-$v}}]} "*not near zero*"
+check_error "a loop below one fails" {measure::gain_margin $frequencies [lmap v $real {expr {$v * 1e-4}}] [lmap v $imaginary {expr {$v * 1e-4}}]} "*below one*"
+check_error "frequencies and points that differ fail" {measure::gain_margin [lrange $frequencies 1 end] $real $imaginary} "*frequencies for*"
+check_error "an empty loop gain fails" {measure::gain_margin {} {} {}} "*two or more points*"
+
+# A loop whose phase falls through -180 degrees at 10^6.5 Hz, rises back through it at
+# 10^7.5 Hz and falls through again at 10^8.5 Hz, with given gains there in dB below one;
+# magnitude in dB and phase in degrees are piecewise linear in log frequency
+proc piecewise {points x} {
+    for {set index 1} {$index < [llength $points] - 1} {incr index} {
+        if {$x <= [lindex $points $index 0]} break
+    }
+    lassign [lindex $points [expr {$index - 1}]] x0 y0
+    lassign [lindex $points $index] x1 y1
+    return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+}
+proc bent_loop {first rise second} {
+    set gains [list {1 40} [list 6.5 -$first] [list 7.5 -$rise] [list 8.5 -$second] [list 9 [expr {-$second - 5}]]]
+    set phases {{1 0} {6 -170} {7 -190} {8 -170} {9 -190}}
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set index 0} {$index <= 160} {incr index} {
+        set decade [expr {1 + $index * 0.05}]
+        set magnitude [expr {10.0 ** ([piecewise $gains $decade] / 20.0)}]
+        set phase [expr {[piecewise $phases $decade] * acos(-1) / 180}]
+        lappend frequencies [expr {10.0 ** $decade}]
+        lappend real [expr {$magnitude * cos($phase)}]
+        lappend imaginary [expr {$magnitude * sin($phase)}]
+    }
+    return [list $frequencies $real $imaginary]
+}
+set first_worse [measure::gain_margin {*}[bent_loop 8.0 20.0 14.0]]
+check_near "the lower of two margins, first crossing" [dict get $first_worse margin_db] 8.0 0.05
+check_near "and its frequency" [expr {log10([dict get $first_worse frequency])}] 6.5 0.01
+set second_worse [measure::gain_margin {*}[bent_loop 14.0 20.0 8.0]]
+check_near "the lower of two margins, last crossing" [dict get $second_worse margin_db] 8.0 0.05
+check_near "and its frequency" [expr {log10([dict get $second_worse frequency])}] 8.5 0.01
+set rising [measure::gain_margin {*}[bent_loop 14.0 10.0 20.0]]
+check_near "the rise back through -180 degrees counts" [dict get $rising margin_db] 10.0 0.05
+check_near "at its own frequency" [expr {log10([dict get $rising frequency])}] 7.5 0.01
+
+# one pole: the phase never reaches -180 degrees
+lassign [response {list [expr {1000.0 / (1.0 + ($f / 1e3) ** 2)}] [expr {-1000.0 * ($f / 1e3) / (1.0 + ($f / 1e3) ** 2)}]} 10.0 7 20] frequencies real imaginary
+set margin [measure::gain_margin $frequencies $real $imaginary]
+check "a one-pole loop is not given a margin" {[dict get $margin found] == 0}
+check_near "it gives the top frequency of the run" [dict get $margin frequency] 1e8 1e-3
+check_near "and the gain there, 40 dB below one" [dict get $margin margin_db] 40.0 0.01
+
+# a second turn: -540 degrees counts as -180
+lassign [response {three_pole $f} 10.0 8 20] frequencies real imaginary
+set shifted [measure::gain_margin $frequencies $real $imaginary]
+set turned {}
+foreach re $real im $imaginary f $frequencies {
+    # multiply by a delay that adds -360 degrees by 1 GHz, at no change of magnitude
+    set angle [expr {-2.0 * acos(-1) * $f / 1e9}]
+    lappend turned [list [expr {$re * cos($angle) - $im * sin($angle)}] [expr {$re * sin($angle) + $im * cos($angle)}]]
+}
+set margin [measure::gain_margin $frequencies [lmap pair $turned {lindex $pair 0}] [lmap pair $turned {lindex $pair 1}]]
+check "a loop with a delay still reaches -180 degrees" {[dict get $margin found] == 1}
+check "the delay lowers the margin" {[dict get $margin margin_db] < [dict get $shifted margin_db]}
+
+puts "loop margins from the two injection runs"
+# driver -K behind Ro into ZL = Ro: the loop gain is K / 2
+proc complex_divide {ar ai br bi} {
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+proc injection_runs {gain_body} {
+    lassign [response $gain_body 10.0 8 20] frequencies real imaginary
+    set voltage [dict create scale $frequencies ret_re {} ret_im {} fwd_re {} fwd_im {}]
+    set current [dict create scale $frequencies probe_re {} probe_im {}]
+    foreach kr $real ki $imaginary {
+        set kr [expr {2.0 * $kr}]
+        set ki [expr {2.0 * $ki}]
+        lassign [complex_divide 1.0 0.0 [expr {2.0 + $kr}] $ki] fr fi
+        lassign [complex_divide [expr {1.0 + $kr}] $ki [expr {2.0 + $kr}] $ki] pr pi
+        dict lappend voltage fwd_re $fr
+        dict lappend voltage fwd_im $fi
+        dict lappend voltage ret_re [expr {$fr - 1.0}]
+        dict lappend voltage ret_im $fi
+        dict lappend current probe_re $pr
+        dict lappend current probe_im $pi
+    }
+    return [list $voltage $current]
+}
+lassign [injection_runs {three_pole $f}] voltage current
+set margins [figures::loop_margins $voltage $current]
+check_near "gain margin through the injection runs" [dict get $margins gm_db] $expected_gain 0.1
+check "found through the injection runs" {[dict get $margins gm_found] == 1}
+lassign [measure::phase_margin {*}[response {three_pole $f} 10.0 8 20]] ugf phase
+check_near "phase margin from the same runs" [dict get $margins pm_deg] $phase 0.01
+set short $current
+dict set short scale [lrange [dict get $current scale] 1 end]
+check_error "runs with different frequencies fail" {figures::loop_margins $voltage $short} "*different frequencies*"
+check_error "a garbled loop file fails" {measure::read_wrdata [file join $cases loop_garbled_v.txt] {ret_re ret_im fwd_re fwd_im}} "*not a number*"
+check_error "a loop file with a missing column fails" {measure::read_wrdata [file join $cases loop_short_i.txt] {probe_re probe_im}} "*fields*"
+
 puts "double injection"
 # driver -K behind Ro into a load ZL: the loop gain is K ZL / (ZL + Ro)
 foreach {gain source load} {100.0 1e3 3e3 20.0 5e3 1e3} {

@@ -27,14 +27,16 @@ T {class AB control, 2 uA} 1550 -325 0 0 0.2 0.2 {}
 T {class AB control, 2 uA} 1550 -165 0 0 0.2 0.2 {}
 T {8x MU1, about 16 uA quiescent,
 sources 55 uA within 0.1 V of VDD at ss} 1550 -5 0 0 0.2 0.2 {}
-T {8x MD1, sinks 55 uA within 0.1 V of VSS at ss} 1550 155 0 0 0.2 0.2 {}
+T {8x MD1, sinks 55 uA within 0.1 V of VSS at ss.
+Rated 0.6 um, width grown with the length} 1550 155 0 0 0.2 0.2 {}
 T {1 pF cascoded Miller, also to the NMOS cascode source.
 TR follows VDD and put 0.6 uA/V into GP at 100 kHz} 1550 315 0 0 0.2 0.2 {}
 T {1 pF cascoded Miller to the NMOS cascode source} 1550 475 0 0 0.2 0.2 {}
 T {Bias} 2060 -430 0 0 0.4 0.4 {}
 T {2 uA} 2250 -325 0 0 0.2 0.2 {}
 T {copy of MA2} 2250 -165 0 0 0.2 0.2 {}
-T {sets MON current through the translinear loop} 2250 -5 0 0 0.2 0.2 {}
+T {sets MON current through the translinear loop,
+same L and W/L as MON} 2250 -5 0 0 0.2 0.2 {}
 T {2 uA} 2250 155 0 0 0.2 0.2 {}
 T {copy of MA1} 2250 315 0 0 0.2 0.2 {}
 T {sets MOP current through the translinear loop} 2250 475 0 0 0.2 0.2 {}
@@ -129,7 +131,7 @@ C {lab_pin.sym} 1380 20 0 0 {name=l61 lab=GP}
 C {lab_pin.sym} 1420 -10 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1420 50 0 1 {name=l63 lab=OUTA}
 C {lab_pin.sym} 1420 20 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 180 0 0 {name=MON l=0.5u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 180 0 0 {name=MON l=0.6u w=19.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 180 0 0 {name=l65 lab=GN}
 C {lab_pin.sym} 1420 150 0 1 {name=l66 lab=OUTA}
 C {lab_pin.sym} 1420 210 0 1 {name=l67 lab=VSS}
@@ -150,7 +152,7 @@ C {lab_pin.sym} 2080 -140 0 0 {name=l77 lab=VABN}
 C {lab_pin.sym} 2120 -170 0 1 {name=l78 lab=VABN}
 C {lab_pin.sym} 2120 -110 0 1 {name=l79 lab=AN1}
 C {lab_pin.sym} 2120 -140 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 20 0 0 {name=MD1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 20 0 0 {name=MD1 l=0.6u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 20 0 0 {name=l81 lab=AN1}
 C {lab_pin.sym} 2120 -10 0 1 {name=l82 lab=AN1}
 C {lab_pin.sym} 2120 50 0 1 {name=l83 lab=VSS}
@@ -190,3 +192,43 @@ C {lab_pin.sym} 2080 1140 0 0 {name=l109 lab=VCP}
 C {lab_pin.sym} 2120 1110 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 2120 1170 0 1 {name=l111 lab=VCP}
 C {lab_pin.sym} 2120 1140 0 1 {name=l112 lab=VDD}
+T {GP damper: without it the GN to GP path through MA1/MA2 rings at 25 to 45 MHz
+and the gain margin is 5 to 8 dB. RD sets the damping at the ring, CD stays
+small so that GP adds little lag at the 2 to 3 MHz crossover} 1550 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CD model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 630 0 1 {name=l113 lab=GD}
+C {lab_pin.sym} 1400 690 0 1 {name=l114 lab=VDD}
+C {sg13g2_pr/rppd.sym} 1400 820 0 0 {name=RD w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 790 0 1 {name=l115 lab=GP}
+C {lab_pin.sym} 1400 850 0 1 {name=l116 lab=GD}
+T {about 16 kOhm with CD at about 360 fF} 1550 795 0 0 0.2 0.2 {}
+T {Wire loads} 2760 -430 0 0 0.4 0.4 {}
+T {Estimates at 0.2 fF/um of Metal1 and Metal2 in a cell of about 80 x 60 um} 2760 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -300 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2800 -330 0 1 {name=l117 lab=FL}
+C {lab_pin.sym} 2800 -270 0 1 {name=l118 lab=VSS}
+T {M3 x8, MI1 and M5, about 40 um} 2950 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -140 0 0 {name=CW2 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2800 -170 0 1 {name=l119 lab=FR}
+C {lab_pin.sym} 2800 -110 0 1 {name=l120 lab=VSS}
+T {M4 x8, MI2, M6 and the CC plates, about 60 um} 2950 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 20 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 -10 0 1 {name=l121 lab=GN}
+C {lab_pin.sym} 2800 50 0 1 {name=l122 lab=VSS}
+T {M6, MA1, MA2 and the MON fingers, about 50 um} 2950 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 180 0 0 {name=CW4 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2800 150 0 1 {name=l123 lab=GP}
+C {lab_pin.sym} 2800 210 0 1 {name=l124 lab=VSS}
+T {M10, MA1, MA2, RD and the MOP fingers, about 60 um} 2950 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 340 0 0 {name=CW5 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2800 310 0 1 {name=l125 lab=XL}
+C {lab_pin.sym} 2800 370 0 1 {name=l126 lab=VSS}
+T {mirror gates, M9 and the floating pair, about 30 um} 2950 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 500 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2800 470 0 1 {name=l127 lab=YL}
+C {lab_pin.sym} 2800 530 0 1 {name=l128 lab=VSS}
+T {M5 and the floating pair, about 20 um} 2950 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 660 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 630 0 1 {name=l129 lab=OUTA}
+C {lab_pin.sym} 2800 690 0 1 {name=l130 lab=VSS}
+T {MOP and MON drains and the CC plates, about 50 um} 2950 635 0 0 0.2 0.2 {}
