@@ -88,6 +88,13 @@ nodesets: all
 	signoff sim signoff/thedra.toml nodesets
 	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets/spec/nodesets benches/nodesets.spice
 
+# nodesets of the stability bench at fast devices and -40 C, which the supply cannot tell from
+# ff_hot; the ramp at code 512 stops there, so that state comes from the calibration's closed phase
+.PHONY: nodesets_ff_cold
+nodesets_ff_cold: all
+	signoff sim signoff/thedra.toml nodesets --corner ff_hot --at temp=-40 --out build/signoff/thedra.sim.nodesets_ff_cold
+	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets_ff_cold/spec/nodesets benches/nodesets_ff_cold.spice ff_hot_temp_-40.0 512_from_cal
+
 # controller reset test in Icarus
 .PHONY: ctrl_reset
 ctrl_reset: rtl/thedra_ctrl.sv tests/ctrl/tb_reset.sv

@@ -1,7 +1,16 @@
 THEDRA loop gains: output amplifier and active cascodes
 
 .include static.spice
+
+* The nodesets pick their corner by the supply alone, so fast devices at -40 C (nodesets_cold = 1)
+* take their own file, written from the nodesets bench at that point.
+.param nodesets_cold=0
+.param nodesets_file={nodesets_cold}
+.if (nodesets_file == 1)
+.include nodesets_ff_cold.spice
+.else
 .include nodesets.spice
+.endif
 
 vdd vdd 0 {vdd}
 
@@ -10,6 +19,8 @@ vdd vdd 0 {vdd}
 * class AB stage carries no output current. Each state runs only the loops that its rows hold:
 * every loop at its lowest current (code 0), the amplifier and the out line at full scale, and
 * the amplifier alone in the other two. The gate line has a bench of its own (gateline.sp).
+* The runs reach 1 GHz so that the phase of every loop passes -180 degrees within them, and
+* the gain margin comes from the same two runs as the phase margin.
 set codes = ( 1 2 3 4 )
 foreach code $codes
   if $code = 1
@@ -41,7 +52,7 @@ foreach code $codes
     * voltage run
     alter vz_$loop acmag = 1
     alter iz_$loop acmag = 0
-    ac dec 20 1 100meg
+    ac dec 20 1 1g
     let ret_re = real(v({$loop}_d))
     let ret_im = imag(v({$loop}_d))
     let fwd_re = real(v({$loop}_l))
@@ -50,7 +61,7 @@ foreach code $codes
     * current run
     alter vz_$loop acmag = 0
     alter iz_$loop acmag = 1
-    ac dec 20 1 100meg
+    ac dec 20 1 1g
     let probe_re = real(vz_{$loop}#branch)
     let probe_im = imag(vz_{$loop}#branch)
     wrdata loop_{$loop}_{$code}_i.txt probe_re probe_im

@@ -22,9 +22,10 @@ proc read_nodes {path} {
     return $nodes
 }
 
-# the corner choice for one state
+# the corner choice for one state; a file of one corner takes its value alone
 proc by_supply {values} {
     lassign $values slow typical fast
+    if {$slow eq $typical && $typical eq $fast} { return $slow }
     return "(vdd<3.15 ? $slow : vdd>3.45 ? $fast : $typical)"
 }
 
@@ -43,23 +44,42 @@ proc bit_of {node} {
     return -1
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT"
+if {[llength $argv] < 2 || [llength $argv] > 4 || ([llength $argv] == 4 && [lindex $argv 3] ne "512_from_cal")} {
+    puts stderr "usage: nodesets.tcl RUN_FOLDER OUTPUT ?CORNER ?512_from_cal??"
     exit 2
 }
-lassign $argv folder output
+lassign $argv folder output single stand_in
+if {$single ne ""} { set corners [list $single $single $single] }
 
-# read every corner and state
+# Nodes that follow CI, which are the only ones to differ between code 512 with C_int on SUM
+# and code 512 in normal mode at DC
+set ci_nodes {{^v\(ci\)$} {^v\(xanalog\.cihb?\)$} {^v\(xanalog\.xlci\.} {^v\(xanalog\.xfb\.(ct|xcint\.1)\)$}}
+proc follows_ci {node} {
+    foreach pattern $::ci_nodes {
+        if {[regexp $pattern $node]} { return 1 }
+    }
+    return 0
+}
+
+# read every corner and state. With 512_from_cal the state 512 is made from the calibration's
+# closed phase, with the CI nodes of state 511, for a corner whose ramp at 512 does not finish.
 foreach corner $corners {
     foreach state $states {
+        if {$stand_in ne "" && $state == 512} continue
         set path [file join $folder $corner nodes_$state.txt]
         puts "nodesets: reading $path"
         set data($corner,$state) [read_nodes $path]
     }
+    if {$stand_in ne ""} {
+        puts "nodesets: state 512 of $corner from its state cal, CI nodes from its state 511"
+        set data($corner,512) [dict map {node volts} $data($corner,cal) {
+            expr {[follows_ci $node] ? [dict get $data($corner,511) $node] : $volts}
+        }]
+    }
 }
 
 # write one line a node
-set names [lsort [dict keys $data(tt,512)]]
+set names [lsort [dict keys $data([lindex $corners 1],512)]]
 set lines {}
 foreach node $names {
     if {$node in {v(vdd) v(vddl)} || [string match {v(*_source)} $node]} continue
@@ -93,10 +113,19 @@ foreach node $names {
 
 set channel [open $output w]
 puts $channel "* THEDRA nodesets for the static benches"
-puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets); do not edit."
-puts $channel "* Each node takes its settled voltage from a supply ramp at the corner that the supply"
-puts $channel "* names, in the state that msb_on and ci_on select. A node of one bit follows that bit's"
+if {$single eq ""} {
+    puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets); do not edit."
+    puts $channel "* Each node takes its settled voltage from a supply ramp at the corner that the supply"
+    puts $channel "* names, in the state that msb_on and ci_on select. A node of one bit follows that bit's"
+} else {
+    puts $channel "* Written by scripts/nodesets.tcl from the nodesets bench (make nodesets_ff_cold); do not edit."
+    puts $channel "* Each node takes its settled voltage from a supply ramp in the run folder $single,"
+    puts $channel "* in the state that msb_on and ci_on select. A node of one bit follows that bit's"
+}
 puts $channel "* b<N>_on, and every other node is interpolated on the lower nine bits (lower)."
+if {$stand_in ne ""} {
+    puts $channel "* State 512 is the calibration's closed phase with the CI nodes of state 511."
+}
 puts $channel [join $lines \n]
 close $channel
 puts "nodesets: [llength $lines] nodes written to $output"
