@@ -16,30 +16,37 @@ proc print_all {result} {
     dict for {name value} $result { measure::figure $name $value }
 }
 
-# phase margin, unity-gain frequency and gain margin of one loop from its two injection runs.
-# Where the phase stays above -180 degrees to the top of the run, the gain margin is not known:
-# the state's figure is then gm_LOOP_STATE_top_db, the gain at the top frequency below one, and
-# gm_LOOP_STATE_found is 0.
-proc loop_figures {loop index figure {gain_figure ""}} {
-    set voltage [measure::read_wrdata loop_${loop}_${index}_v.txt {ret_re ret_im fwd_re fwd_im}]
-    set current [measure::read_wrdata loop_${loop}_${index}_i.txt {probe_re probe_im}]
+# phase margin, unity-gain frequency and gain margin of one loop from its two injection runs
+# (TAG_v.txt and TAG_i.txt), printed as pm_LABEL_deg and so on. Where the phase stays above -180
+# degrees to the top of the run, the gain margin is not known: the figure is then gm_LABEL_top_db,
+# the gain at the top frequency below one, and gm_LABEL_found is 0. The row figures, when
+# given, take the phase margin and the gain margin or that gain.
+proc margin_figures {tag label {figure ""} {gain_figure ""}} {
+    set voltage [measure::read_wrdata ${tag}_v.txt {ret_re ret_im fwd_re fwd_im}]
+    set current [measure::read_wrdata ${tag}_i.txt {probe_re probe_im}]
     set margins [figures::loop_margins $voltage $current]
-    set state [dict get {1 zero 2 full 3 cal 4 mid} $index]
-    measure::figure $figure [dict get $margins pm_deg]
-    measure::figure pm_${loop}_${state}_deg [dict get $margins pm_deg]
-    measure::figure ugf_${loop}_${state}_khz [expr {[dict get $margins ugf] / 1e3}]
+    if {$figure ne ""} { measure::figure $figure [dict get $margins pm_deg] }
+    measure::figure pm_${label}_deg [dict get $margins pm_deg]
+    measure::figure ugf_${label}_khz [expr {[dict get $margins ugf] / 1e3}]
 
     set gain [dict get $margins gm_db]
     set found [dict get $margins gm_found]
-    measure::figure gm_${loop}_${state}_found $found
+    measure::figure gm_${label}_found $found
     if {$found} {
-        measure::figure gm_${loop}_${state}_db $gain
-        measure::figure gm_${loop}_${state}_mhz [expr {[dict get $margins gm_frequency] / 1e6}]
+        measure::figure gm_${label}_db $gain
+        measure::figure gm_${label}_mhz [expr {[dict get $margins gm_frequency] / 1e6}]
     } else {
-        puts "post: $loop in state $state: the phase stays above -180 degrees up to [format %.3g [dict get $margins gm_frequency]] Hz, so its gain margin is not known"
-        measure::figure gm_${loop}_${state}_top_db $gain
+        puts "post: $label: the phase stays above -180 degrees up to [format %.3g [dict get $margins gm_frequency]] Hz, so its gain margin is not known"
+        measure::figure gm_${label}_top_db $gain
     }
     if {$gain_figure ne ""} { measure::figure $gain_figure $gain }
+}
+
+# one loop of the stability bench in one state (1: code 0, 2: code 1023, 3: code 512 with C_int
+# on SUM, 4: code 512)
+proc loop_figures {loop index figure {gain_figure ""}} {
+    set state [dict get {1 zero 2 full 3 cal 4 mid} $index]
+    margin_figures loop_${loop}_${index} ${loop}_${state} $figure $gain_figure
 }
 
 set bench [lindex $argv 0]
