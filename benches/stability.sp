@@ -3,7 +3,8 @@ THEDRA loop gains: output amplifier and active cascodes
 .include static.spice
 
 * The nodesets pick their corner by the supply alone, so fast devices at -40 C (nodesets_cold = 1)
-* take their own file, written from the nodesets bench at that point.
+* take their own file, written from the nodesets bench at that point. The sign-off sets the
+* choice in braces, which .if does not read, so it is copied into a plain parameter first.
 .param nodesets_cold=0
 .param nodesets_file={nodesets_cold}
 .if (nodesets_file == 1)

@@ -218,6 +218,121 @@ Switch charge with the Kelvin switches
    1.01 and 0.26 fC at ff_hot. The same bench on the previous cell (a scratch copy with INN joined to SUM) gave 1.29 and 1.33, 0.20 and
    1.82, and 2.32 and 0.22 fC, so the 3/5 um sense switch stays as sized and MTN/MTP add little.
 
+Amplifier ringing at fast devices and -40 C
+   The amplifier's loop had 94 to 98 degrees of phase margin but only 5 to 8 dB of gain margin,
+   from a resonance at 25 to 45 MHz. Both Miller capacitors return to the NMOS cascode source
+   FR, so the Miller loop closes through GN alone, and GP follows GN only through the class AB
+   pair MA1/MA2 at 2 uA each. That path rings. The start-up bench at ff, 3.6 V, -40 C with slow
+   passives, VDD first at code 0, left OUT in a sustained 30 MHz oscillation from 53 us, where
+   the VDDL ramp kicks the output stage, to the end of its window (``start_us`` 29 us). On the
+   old cell the stability bench at that point, whose operating points went through gmin
+   stepping from the 125 C nodesets, gave 6.0, 4.7 and 6.3 dB at codes 0, 1023 and 512, so the
+   loop was stable where it was linearised.
+
+   The oscillation is a large-signal state of the class AB stage. A hand-run deck of the
+   amplifier and feedback alone (an ideal 51.2 uA into SUM with 700 fF there, 10 pF and a DC
+   load current at OUT; the deck is not kept in the repository) gave at ff, 3.6 V, -40 C with
+   slow passives a gain margin of 7.6 dB with no load, but -11.0 dB with MOP sourcing 300 uA
+   more and -14.2 dB at 1 mA, against 16.1 dB when it sinks 1 mA. At tt the same deck gave
+   9.7, -2.4 and -1.6 dB. A swing of 0.75 V at 30 MHz into 10 pF draws milliamperes, so each
+   peak of the oscillation holds MOP where the loop gain exceeds one at -180 degrees, and the
+   static codes, at 70 uA or less in the output devices, never show it.
+
+   An RC damper from GP to VDD, CD of about 360 fF (cap_cmim 15.5 x 15.5 um) in series with RD
+   of about 16 kOhm (rppd 1 x 60 um), damps the ring. Its lag at the 2 to 3 MHz crossover took
+   about 4 degrees from the margin with C_int on SUM, so CF went from 3.0 to 4.8 pF (56 x 56 um),
+   which puts the feedback zero at 1.7 MHz. The hand-run deck at the same point now gives 13.9 dB
+   with no load, 11.6, 9.4 and 8.9 dB with MOP sourcing 0.3, 1 and 3 mA, and 17.6 to 28.7 dB
+   sinking. The start-up run at ff, 3.6 V, VDDL 1.32 V, -40 C with slow passives (``signoff sim
+   CONFIG startup --corner ff_cold_wcs``, where CONFIG includes ``signoff/thedra.toml`` and adds
+   that corner of the crossing runs) gives 0, 1.44, 2.12 and 3.85 us for its four power-ups, so
+   ``start_us`` is 3.85 us against 29 us, with no gmin stepping in its log.
+
+   ``signoff sim signoff/thedra.toml stability`` (schematic, no mismatch; the run at ff_hot
+   with ``temp = -40`` sets ``nodesets_cold = 1``) gives these gain margins in dB:
+
+   =========================  ======  =======  ======  =================
+   state                      tt      ss_cold  ff_hot  ff_hot at -40 C
+   =========================  ======  =======  ======  =================
+   code 0                     18.0    15.2     19.4    16.1
+   code 1023                  21.0    22.7     18.1    19.8
+   code 512                   22.7    24.4     20.3    21.1
+   code 512 with C_int        31.3    38.2     25.7    26.6
+   line loops, lowest         34.4    34.8     34.0    32.7
+   =========================  ======  =======  ======  =================
+
+   The amplifier's phase margin in normal mode is at least 85.8, 86.5, 84.3 and 85.6 degrees
+   there, and with C_int on SUM 59.1, 60.6, 58.1 and 57.0 degrees (60.4 to 60.9 before). The
+   crossover lies at 2.2 to 3.2 MHz in normal mode. Note that an extracted amplifier adds
+   capacitance at GP, GN and FR, which sets these margins, so the estimated wire loads there
+   are included above.
+
+   The bench prints ``gm_LOOP_STATE_db`` for every loop and state from the same two injection
+   runs as the phase margin: the gain below one where the unwrapped phase passes -180 degrees
+   (or -540 and so on), the smallest if it passes more than once. The runs reach 1 GHz. A loop
+   whose phase stays above -180 degrees to 1 GHz prints ``gm_LOOP_STATE_found = 0`` and
+   ``gm_LOOP_STATE_top_db``, the gain at 1 GHz below one, in place of ``gm_LOOP_STATE_db``,
+   the row figure (``gm_amp_db``) takes that value, and the post-processing says so in the log.
+   Every loop in the runs above reached -180 degrees.
+
+Attempts at the amplifier's gain margin
+   These ran on the hand-run deck above at ff, 3.6 V, -40 C with fast passives, at the currents
+   of codes 0, 1023 and 512, before the wire loads were added. It gave 8.3, 7.9 and 8.5 dB on the
+   old cell, about 2 dB above the macro.
+
+   * A series rppd between the Miller capacitors and FR, about 1, 3 and 10 kOhm: 7.2, 6.1 and
+     3.0 dB at code 1023. The resistor raises the inner loop's gain above its zero.
+   * 100 fF and 300 fF from GN to VSS: -0.2 and -13.6 dB at code 1023.
+   * 200 fF and 1 pF between GP and GN: 2.1 and 4.0 dB at code 0.
+   * 300 fF from GP to VDD alone: 14.7 to 23.9 dB, with the ring moved to 13 MHz and still
+     lightly damped.
+   * 500 fF with 10 kOhm from GP to VDD: 27 to 31 dB, but the margin with C_int on SUM fell from
+     69.7 to 60.1 degrees in that deck, where the macro had 58.3.
+   * 150 fF with 20 kOhm, with the wire loads: 14.2 to 16.6 dB, and 66.0 degrees with C_int
+     against 68.9 without the damper. CF at 3.5 and 4.1 pF returned 2.3 and 5.0 degrees.
+
+   The damper as built with CF at 4.8 pF gave 17.6 to 22.8 dB and 69.8 degrees with C_int in
+   that deck.
+
+Static runs at fast devices and -40 C through gmin stepping
+   The nodesets pick their corner by the supply, so a static run at ff, 3.6 V and -40 C started
+   from the 125 C solutions, and every operating point of the stability bench there went
+   through gmin stepping (3 min 27 s a run). The rows at that point set ``nodesets_cold = 1``,
+   and the bench then reads ``benches/nodesets_ff_cold.spice``, which ``make nodesets_ff_cold``
+   writes from the nodesets bench at ff_hot with ``temp = -40``. That bench's supply ramp in the
+   state of code 512 stops there at 4.88 us ("timestep too small", node ibias), as the state of
+   code 1023 does at ss_cold. At DC the calibration's closed phase differs from code 512 only in
+   the nodes that follow CI, so state 512 takes the closed phase's solution with the CI nodes of
+   state 511. The stability run at that point then converges directly in 18 s and gives the
+   same margins as the stepped run.
+
+Gate lengths under the rating in the output path
+   MON and MD1 in the amplifier and MFN, MSN, MKN, MTN, MIN and MRN in the feedback cell were
+   0.5 um NMOS. They are 0.6 um now, each with its width grown by the same factor, so that the
+   on-resistance of every switch and the ratio of the translinear loop (MON to MD1, 8 to 1) stay
+   as before. MSP, MIP and MRP grew so that each pair keeps its ratio of channel areas, which
+   sets the switch charge on SUM. The wire loads of both cells are estimates at 0.2 fF/um from
+   the device count and a wire length, 4 to 30 fF a net. With these changes and the damper:
+
+   ===================================  ============  ============  ============
+   row, figure                          tt            ss_cold       ff_hot
+   ===================================  ============  ============  ============
+   settle, us (-40 C / 125 C)           1.02 / 1.19   1.87 / 1.32   0.92 / 1.09
+   end_linearity, LSB (-40 C / 125 C)   0.016 / 0.029 0.021 / 0.036 0.011 / 0.022
+   startup, us                          3.82          4.87          2.55
+   startup at -40 C, us                 3.53          4.87          2.17
+   psrr at codes 512, 0 and 1023, dB    67.1, 47.9,   65.2, 52.3,   68.9, 43.0,
+                                        49.1          53.5          43.4
+   outpath_inl, LSB                     0.017         0.012         0.089
+   CALIBRATE_ROWS
+   ===================================  ============  ============  ============
+
+   The commands were ``signoff sim signoff/thedra.toml fullscale``, ``startup --corner
+   tt,ss_cold,ff_hot``, ``psrr outpath --corner tt,ss_cold,ff_hot`` and CALIBRATE_COMMAND
+   (schematic leaves, extracted sink). The start-up runs at tt and ss_cold at -40 C go through
+   gmin stepping at their first point, with every supply at 0 V, after a singular matrix at
+   node ``xbias.x`` in the bias cell.
+
 Controller
 ----------
 
