@@ -310,28 +310,45 @@ Gate lengths under the rating in the output path
    MON and MD1 in the amplifier and MFN, MSN, MKN, MTN, MIN and MRN in the feedback cell were
    0.5 um NMOS. They are 0.6 um now, each with its width grown by the same factor, so that the
    on-resistance of every switch and the ratio of the translinear loop (MON to MD1, 8 to 1) stay
-   as before. MSP, MIP and MRP grew so that each pair keeps its ratio of channel areas, which
+   as before. MSP and MIP grew so that each pair keeps its ratio of channel areas, which
    sets the switch charge on SUM. The wire loads of both cells are estimates at 0.2 fF/um from
    the device count and a wire length, 4 to 30 fF a net. With these changes and the damper:
 
-   ===================================  ============  ============  ============
-   row, figure                          tt            ss_cold       ff_hot
-   ===================================  ============  ============  ============
-   settle, us (-40 C / 125 C)           1.02 / 1.19   1.87 / 1.32   0.92 / 1.09
-   end_linearity, LSB (-40 C / 125 C)   0.016 / 0.029 0.021 / 0.036 0.011 / 0.022
-   startup, us                          3.82          4.87          2.55
-   startup at -40 C, us                 3.53          4.87          2.17
-   psrr at codes 512, 0 and 1023, dB    67.1, 47.9,   65.2, 52.3,   68.9, 43.0,
-                                        49.1          53.5          43.4
-   outpath_inl, LSB                     0.017         0.012         0.089
-   CALIBRATE_ROWS
-   ===================================  ============  ============  ============
+   ====================================  ====================  ========================  ====================
+   row, figure                           tt                    ss_cold                   ff_hot
+   ====================================  ====================  ========================  ====================
+   settle, us (-40 C / 125 C)            1.02 / 1.19           1.87 / 1.32               0.92 / 1.09
+   end_linearity, LSB (-40 C / 125 C)    0.016 / 0.029         0.021 / 0.036             0.011 / 0.022
+   startup, us                           3.82                  4.87                      2.55
+   startup at -40 C, us                  3.53                  4.87                      2.17
+   psrr, dB (codes 512, 0, 1023)         67.1, 47.9, 49.1      65.2, 52.3, 53.5          68.9, 43.0, 43.4
+   outpath_inl, LSB                      0.017                 0.012                     0.089
+   dnl_carry, LSB, five seeds            -0.195 to -0.014      -0.168 to +0.042 (*)      -0.204 to -0.084
+   ready_error, LSB, five seeds          -0.0006 to -0.00005   -0.0003 to -0.00007 (*)   -0.0020 to +0.0005
+   dnl_carry, LSB, nominal               +0.013                -0.041                    -0.113
+   ====================================  ====================  ========================  ====================
 
-   The commands were ``signoff sim signoff/thedra.toml fullscale``, ``startup --corner
-   tt,ss_cold,ff_hot``, ``psrr outpath --corner tt,ss_cold,ff_hot`` and CALIBRATE_COMMAND
-   (schematic leaves, extracted sink). The start-up runs at tt and ss_cold at -40 C go through
-   gmin stepping at their first point, with every supply at 0 V, after a singular matrix at
-   node ``xbias.x`` in the bias cell.
+   (*) four of the five seeds, see the next note. The commands were ``signoff sim
+   signoff/thedra.toml fullscale``, ``startup --corner tt,ss_cold,ff_hot``, ``psrr outpath
+   --corner tt,ss_cold,ff_hot`` and ``calibrate --corner tt,ss_cold,ff_hot`` (schematic leaves,
+   extracted sink), and ``transfer --corner tt`` gives ``transfer_inl`` of 0.024 LSB. The
+   start-up runs at tt and ss_cold at -40 C go through gmin stepping at their first point, with
+   every supply at 0 V, after a singular matrix at node ``xbias.x`` in the bias cell. The
+   ``switch_charge`` bench gives 3.25 and 0.02 fC at FS falling and rising at tt, 1.61 and
+   1.46 fC at ss_cold, and 4.87 and -1.62 fC at ff_hot, against 2 fC or less before. With MSP at
+   6 um instead of 7.2 um the same bench gives 3.2 fC at worst (1.9 at tt), but the calibration
+   was not run on that size, so MSP stays at 7.2 um. At 200 fC for an LSB over the integration
+   a few fC move the decision by about 0.02 LSB, and the nominal carry is the same as before
+   at every corner.
+
+Calibration stopped in the supply ramp at ss_cold, seed 1
+   With the resized switches, ``signoff sim signoff/thedra.toml calibrate --corner
+   tt,ss_cold,ff_hot`` stopped seed 1 at ss_cold at 3.87 us on "timestep too small", the same
+   instant as seed 3 in the note on the bias cell above. FS drives MFN, MSN, MKN and MTP, whose
+   gate area grew by about 40 %, and FS is one of the two level shifters that resolve from their
+   power-up state at that instant. The other 14 runs completed. The cause is the one recorded
+   there and is not mended here, so the ``dnl_carry``, ``ready``, ``ready_error`` and
+   ``trim_code`` rows have no figure at ss_cold seed 1 on this revision.
 
 Controller
 ----------

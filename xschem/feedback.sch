@@ -14,8 +14,8 @@ T {20.0 kOhm at tt} 850 -325 0 0 0.2 0.2 {}
 T {4.8 pF puts the zero of Rf and Cf at 1.7 MHz, near the 2 MHz crossover
 with the 4 pF C_int on SUM while calibrating, and returns the phase that the GP damper takes} 850 -165 0 0 0.2 0.2 {}
 T {sense switch from RX to SUM, outside the transimpedance because the
-amplifier senses RX. MSN at the rated 0.6 um. MSP keeps 5/3 of its
-channel area, the ratio that balanced the charge to about 2 fC} 850 -5 0 0 0.2 0.2 {}
+amplifier senses RX. MSN at the rated 0.6 um, MSP at 5/3 of its channel
+area as before, which gives 1.6 to 4.9 fC a transition} 850 -5 0 0 0.2 0.2 {}
 T {Kelvin sense: INN at RX while the feedback is closed.
 It carries no DC current, so its resistance stays out of the transfer} 850 315 0 0 0.2 0.2 {}
 T {INN at SUM while the feedback is open. Minimum pair,
