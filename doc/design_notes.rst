@@ -225,9 +225,11 @@ Amplifier ringing at fast devices and -40 C
    pair MA1/MA2 at 2 uA each. That path rings. The start-up bench at ff, 3.6 V, -40 C with slow
    passives, VDD first at code 0, left OUT in a sustained 30 MHz oscillation from 53 us, where
    the VDDL ramp kicks the output stage, to the end of its window (``start_us`` 29 us). On the
-   old cell the stability bench at that point, whose operating points went through gmin
-   stepping from the 125 C nodesets, gave 6.0, 4.7 and 6.3 dB at codes 0, 1023 and 512, so the
-   loop was stable where it was linearised.
+   old cell ``signoff sim CONFIG stability --corner ff_cold_wcs``, where CONFIG includes
+   ``signoff/thedra.toml`` and adds the crossing corner ``ff_cold_wcs`` (ff, 3.6 V, VDDL
+   1.32 V, -40 C, slow passives), gave 6.0, 4.7 and 6.3 dB at codes 0, 1023 and 512. Its
+   operating points went through gmin stepping from the 125 C nodesets, and the loop was stable
+   where it was linearised.
 
    The oscillation is a large-signal state of the class AB stage. A hand-run deck of the
    amplifier and feedback alone (an ideal 51.2 uA into SUM with 700 fF there, 10 pF and a DC
@@ -243,10 +245,9 @@ Amplifier ringing at fast devices and -40 C
    about 4 degrees from the margin with C_int on SUM, so CF went from 3.0 to 4.8 pF (56 x 56 um),
    which puts the feedback zero at 1.7 MHz. The hand-run deck at the same point now gives 13.9 dB
    with no load, 11.6, 9.4 and 8.9 dB with MOP sourcing 0.3, 1 and 3 mA, and 17.6 to 28.7 dB
-   sinking. The start-up run at ff, 3.6 V, VDDL 1.32 V, -40 C with slow passives (``signoff sim
-   CONFIG startup --corner ff_cold_wcs``, where CONFIG includes ``signoff/thedra.toml`` and adds
-   that corner of the crossing runs) gives 0, 1.44, 2.12 and 3.85 us for its four power-ups, so
-   ``start_us`` is 3.85 us against 29 us, with no gmin stepping in its log.
+   sinking. ``signoff sim CONFIG startup --corner ff_cold_wcs`` now gives 0, 1.44, 2.12 and 3.85 us for
+   its four power-ups, so ``start_us`` is 3.85 us against 29 us, with no gmin stepping in its
+   log.
 
    ``signoff sim signoff/thedra.toml stability`` (schematic, no mismatch; the run at ff_hot
    with ``temp = -40`` sets ``nodesets_cold = 1``) gives these gain margins in dB:
