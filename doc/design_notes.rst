@@ -245,9 +245,15 @@ Amplifier ringing at fast devices and -40 C
    about 4 degrees from the margin with C_int on SUM, so CF went from 3.0 to 4.8 pF (56 x 56 um),
    which puts the feedback zero at 1.7 MHz. The hand-run deck at the same point now gives 13.9 dB
    with no load, 11.6, 9.4 and 8.9 dB with MOP sourcing 0.3, 1 and 3 mA, and 17.6 to 28.7 dB
-   sinking. ``signoff sim CONFIG startup --corner ff_cold_wcs`` now gives 0, 1.44, 2.12 and 3.85 us for
-   its four power-ups, so ``start_us`` is 3.85 us against 29 us, with no gmin stepping in its
-   log.
+   sinking.
+
+   ``signoff sim build/crossings/crossings.toml startup --corner ff_cold_wcs,ff_cold_bcs
+   --samples 0``, on the configuration that ``scripts/crossings.tcl`` writes with the two new
+   crossing corners, now gives 0, 1.44, 2.12 and 3.85 us for the four power-ups with slow
+   passives, so ``start_us`` is 3.85 us against 29 us, and 2.17 us with fast passives, with no
+   gmin stepping in either log. The ``outpath`` bench on the same configuration at both corners
+   gives 0.009 LSB of INL, but its operating points go through gmin stepping there, because its
+   nodesets are fitted on the supply over the three locked corners.
 
    ``signoff sim signoff/thedra.toml stability`` (schematic, no mismatch; the run at ff_hot
    with ``temp = -40`` sets ``nodesets_cold = 1``) gives these gain margins in dB:
