@@ -43,7 +43,9 @@ foreach state $states
   reset
   echo "nodesets: supply ramp in state $name"
   save v(out)
-  tran 20n 40u 0 50n
+  * Start from every node at 0 V, as at power-up. An operating point with VDD at 0 V has
+  * floating latch and bias nodes and needs gmin stepping.
+  tran 20n 40u 0 50n uic
   wrnodev nodes_{$name}.txt
   destroy all
 end

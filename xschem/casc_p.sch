@@ -30,3 +30,19 @@ C {lab_pin.sym} -20 100 0 0 {name=l9 lab=VGP}
 C {lab_pin.sym} 20 70 0 1 {name=l10 lab=dummy_mid}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=S}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=VDD}
+T {Wire loads} 40 260 0 0 0.4 0.4 {}
+T {D: the route to SUM, the sink input or VSS, about 50 um of Metal2.
+S: the strap from the line to M1 and M3, about 15 um. G and dummy_mid: local, under 10 um.
+The cell has no VSS pin, so the loads return to VDD as those of the array} 60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 460 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 430 0 1 {name=l13 lab=D}
+C {lab_pin.sym} 0 490 0 1 {name=l14 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 120 460 0 0 {name=CW2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 120 430 0 1 {name=l15 lab=S}
+C {lab_pin.sym} 120 490 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 240 460 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 240 430 0 1 {name=l17 lab=G}
+C {lab_pin.sym} 240 490 0 1 {name=l18 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 360 460 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 360 430 0 1 {name=l19 lab=dummy_mid}
+C {lab_pin.sym} 360 490 0 1 {name=l20 lab=VDD}

@@ -16,12 +16,12 @@ C {iopin.sym} -300 -290 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -300 -250 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=IN}
 C {opin.sym} -300 -170 0 0 {name=p5 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VDDL}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=in_bar}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -30 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -30 0 0 {name=M2 l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -30 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 20 -60 0 1 {name=l6 lab=in_bar}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}

@@ -8,11 +8,12 @@ T {Input inverter} 40 -330 0 0 0.4 0.4 {}
 T {LV on VDDL, only the complement for M4} 60 -220 0 0 0.2 0.2 {}
 T {Half of M1 for about equal edges} 60 -50 0 0 0.2 0.2 {}
 T {Cross-coupled latch} 460 -330 0 0 0.4 0.4 {}
-T {Wide pull-down, because its gate sees
-only 1.08 V at ss_cold} 480 -220 0 0 0.2 0.2 {}
+T {8/0.6 um pull-down, because its gate sees only
+1.08 V at ss_cold. It wins against M5 from a VDDL
+of about 0.81 V at ss and -40 C} 480 -220 0 0 0.2 0.2 {}
 T {Same as M3} 480 -50 0 0 0.2 0.2 {}
-T {Narrow and long, so M3 wins the fight
-quickly and the latch holds without current} 480 120 0 0 0.2 0.2 {}
+T {0.5/2 um, so M3 wins the fight early in the
+VDDL ramp and the latch holds without current} 480 120 0 0 0.2 0.2 {}
 T {Same as M5} 480 290 0 0 0.2 0.2 {}
 T {Output drivers} 880 -330 0 0 0.4 0.4 {}
 T {Drives about 50 fF of switch gate
@@ -37,42 +38,42 @@ C {lab_pin.sym} -20 -30 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 20 -60 0 1 {name=l6 lab=in_bar}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -200 0 0 {name=M3 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -200 0 0 {name=M3 l=0.6u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -200 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 440 -230 0 1 {name=l10 lab=latch_bar}
 C {lab_pin.sym} 440 -170 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 440 -200 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -30 0 0 {name=M4 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -30 0 0 {name=M4 l=0.6u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=in_bar}
 C {lab_pin.sym} 440 -60 0 1 {name=l14 lab=latch}
 C {lab_pin.sym} 440 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 440 -30 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 140 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 140 0 0 {name=M5 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 140 0 0 {name=l17 lab=latch}
 C {lab_pin.sym} 440 110 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 440 170 0 1 {name=l19 lab=latch_bar}
 C {lab_pin.sym} 440 140 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 310 0 0 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 310 0 0 {name=M6 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 310 0 0 {name=l21 lab=latch_bar}
 C {lab_pin.sym} 440 280 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 440 340 0 1 {name=l23 lab=latch}
 C {lab_pin.sym} 440 310 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -200 0 0 {name=M7 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -200 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -200 0 0 {name=l25 lab=latch_bar}
 C {lab_pin.sym} 860 -230 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 860 -170 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 860 -200 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 -30 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -30 0 0 {name=M8 l=0.6u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l29 lab=latch_bar}
 C {lab_pin.sym} 860 -60 0 1 {name=l30 lab=OUT}
 C {lab_pin.sym} 860 0 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 860 -30 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=M9 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=M9 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 140 0 0 {name=l33 lab=latch}
 C {lab_pin.sym} 860 110 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 860 170 0 1 {name=l35 lab=OUTB}
 C {lab_pin.sym} 860 140 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 310 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 310 0 0 {name=M10 l=0.6u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 310 0 0 {name=l37 lab=latch}
 C {lab_pin.sym} 860 280 0 1 {name=l38 lab=OUTB}
 C {lab_pin.sym} 860 340 0 1 {name=l39 lab=VSS}

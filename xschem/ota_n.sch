@@ -129,3 +129,28 @@ C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 sp
 C {lab_pin.sym} 800 10 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} 800 70 0 1 {name=l93 lab=OUT}
 T {Output capacitor to VDD, so the cascode gate follows the supply; it is the dominant pole of the line loop} 860 20 0 0 0.2 0.2 {}
+T {Wire loads} 0 640 0 0 0.4 0.4 {}
+T {OUT: the route to the line cascode's gate, about 40 um of Metal2. fa and fb: four drains and
+sources each on about 20 um. na: two drains and two gates on about 25 um. The tail and the cascode
+biases: short straps of about 15 um} 0 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 860 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 830 0 1 {name=l94 lab=OUT}
+C {lab_pin.sym} 0 890 0 1 {name=l95 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 120 860 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 120 830 0 1 {name=l96 lab=fa}
+C {lab_pin.sym} 120 890 0 1 {name=l97 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 860 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 240 830 0 1 {name=l98 lab=fb}
+C {lab_pin.sym} 240 890 0 1 {name=l99 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 360 860 0 0 {name=CW4 model=cparasitic C=2.5f spiceprefix=X}
+C {lab_pin.sym} 360 830 0 1 {name=l100 lab=na}
+C {lab_pin.sym} 360 890 0 1 {name=l101 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 860 0 0 {name=CW5 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 480 830 0 1 {name=l102 lab=tail}
+C {lab_pin.sym} 480 890 0 1 {name=l103 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 860 0 0 {name=CW6 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 600 830 0 1 {name=l104 lab=vcp}
+C {lab_pin.sym} 600 890 0 1 {name=l105 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 860 0 0 {name=CW7 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 720 830 0 1 {name=l106 lab=vcn}
+C {lab_pin.sym} 720 890 0 1 {name=l107 lab=VSS}

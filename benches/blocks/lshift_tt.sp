@@ -33,6 +33,9 @@ cback_b back_b 0 10f
 .meas tran idd_vddl_low avg i(vdd_a) from=2.5u to=2.9u
 .meas tran idle_vddl_low_na param='abs(idd_vddl_low) * 1e9'
 
+* VDDL at which the latch leaves its power-up state, IN rising with VDDL
+.meas tran flip_vddl_v find v(vddl_a) when v(out_a)={vdd/2} rise=1
+
 * state once both supplies are up with IN high, both orders
 .meas tran vdd_first_out_v find v(out_a) at=5.9u
 .meas tran vdd_first_back_v find v(back_a) at=5.9u
