@@ -174,6 +174,19 @@ Comparator missed 3 mV with unequal source capacitance
    bench now uses matched sources. In the macro OUTA is driven by the amplifier and VREF carries
    C_int, so the case remains to be run there.
 
+Comparator devices below the rated gate length
+   The tail switch M0, the latch NMOS M3 and M4 and the NMOS of the buffers and the SR latch
+   were drawn at 0.5 um, under the rated 0.6 um. They are now 0.6 um long with their widths
+   scaled by the same factor (M0 5 um, M3 and M4 2.4 um, the others 1.2 um). The cell also
+   carries its estimated wiring: 3 fF on each latch node OP and OM, 2 fF on the pair drains
+   and the tail, 1.5 fF on the buffer outputs and QB, 4 fF on Q and 3 fF on CLK.
+   ``signoff sim signoff/thedra.toml comparator --corner tt,ss_cold,ff_hot`` gives decision
+   times of 1.02, 1.07 and 1.12 ns (0.75, 0.78 and 0.83 ns before) and idle currents of 0.12,
+   0.08 and 1.48 nA. With these changes and the wire load that the out line's cascode now
+   puts on SUM, the model's threshold (``signoff sim signoff/thedra.toml model --corner X
+   --samples 0``) moved from +0.63, -0.38 and +0.62 nA to -2.12, -2.13 and -2.88 nA at tt,
+   ss_cold and ff_hot, under 0.03 LSB.
+
 Sense switch charge
    The first 4/4 um sense switch injected 6.4 fC on closing and -3.8 fC on opening, dominated by
    the NMOS channel at VREF. A 3/5 um pair brings it to 2.1 fC or less at tt, ss_cold and ff_hot.
@@ -264,20 +277,48 @@ Output inverter conducting while VDDL is low
    cross-coupled NMOS pull-downs (M11 and M12, 0.5/1 um) now hold the low side at VSS. Each is
    off on the side that its input pulls down, so M3 and M4 still fight only the PMOS loads.
 
-The block bench ``lshift`` powers one pair of shifters VDD first and another VDDL first, both
-with IN high when the second supply arrives. Its figures (``signoff sim signoff/thedra.toml
-lshift --corner tt,ss_cold,ff_hot``, schematic) are given below. In both orders OUT settles
-high once both supplies are up.
+Pull-downs below the rated gate length
+   The pull-downs M3 and M4 and the output inverters were drawn at 0.45 um, under the rated
+   0.6 um (NMOS) and 0.5 um (PMOS) of sg13_hv. At 0.6 um with the same 4 um width the latch
+   leaves its power-up state later in the VDDL ramp, because the pull-downs lose against the
+   0.5/1 um loads until their gates are further above threshold. A scratch deck at ss and
+   -40 C (VDD ramped first, then VDDL over 10 us with IN tied to VDDL, 50 fF on OUT) gave the
+   VDDL at which OUT crosses VDD/2:
 
-=====================================  ========  ========  ========
-figure                                 tt        ss_cold   ff_hot
-=====================================  ========  ========  ========
-OUT, OUTB with VDDL at 0 V (V)         0, 3.3    0, 3.0    0, 3.6
-VDD current with VDDL at 0 V (nA)      0.002     < 0.001   1.72
-idle current, both supplies up (nA)    0.087     0.0034    20.5
-up delay, worst edge (ns)              3.23      3.94      3.08
-down delay, worst edge (ns)            0.71      1.12      0.60
-=====================================  ========  ========  ========
+   ==========================  ============  ==========
+   pull-down M3, M4            load M5, M6   VDDL (V)
+   ==========================  ============  ==========
+   4/0.45 um (previous cell)   0.5/1 um      0.889
+   4/0.6 um                    0.5/1 um      0.933
+   8/0.6 um, 4 fingers         0.5/1 um      0.859
+   8/0.6 um, 4 fingers         0.5/2 um      0.810
+   12/0.6 um, 4 fingers        0.5/2 um      0.810
+   16/0.6 um, 4 fingers        0.5/4 um      0.765
+   ==========================  ============  ==========
+
+   The cell now has 8/0.6 um pull-downs in four fingers and 0.5/2 um loads, which flip earlier
+   in the ramp than the previous cell. Wider pull-downs gain little once the loads are 2 um
+   long, and 4 um loads would slow the rising edge further. The output inverters are 4/0.5 um
+   (PMOS) and 2.5/0.6 um (NMOS), and ``lshift_down`` has a 2/0.5 um PMOS and a 1.2/0.6 um
+   NMOS at its input. The weaker loads add about 2 ns to the up shifter's worst edge.
+
+The block bench ``lshift`` powers one pair of shifters VDD first and another VDDL first, both
+with IN high when the second supply arrives, and measures the VDDL at which the first pair
+leaves its power-up state (``flip_vddl_v``). Its figures (``signoff sim signoff/thedra.toml
+lshift --corner tt,ss_cold,ff_hot``, schematic) are given below, with the previous cell's flip
+level from the same bench in parentheses. In both orders OUT settles high once both supplies
+are up.
+
+=====================================  ==============  ==============  ==============
+figure                                 tt              ss_cold         ff_hot
+=====================================  ==============  ==============  ==============
+OUT, OUTB with VDDL at 0 V (V)         0, 3.3          0, 3.0          0, 3.6
+VDD current with VDDL at 0 V (nA)      0.001           < 0.001         0.86
+VDDL at the flip (V)                   0.761 (0.846)   0.820 (0.897)   0.667 (0.771)
+idle current, both supplies up (nA)    0.086           0.0034          19.5
+up delay, worst edge (ns)              5.43            5.92            5.63
+down delay, worst edge (ns)            1.03            1.54            0.91
+=====================================  ==============  ==============  ==============
 
 Macro
 -----
@@ -470,10 +511,111 @@ Calibration stopped in the supply ramp at ss_cold, seed 3
    and 66.0 degrees.
 
    The capacitor moved the failure rather than curing its cause. With it, ``make nodesets``
-   stops at ss_cold in the state of code 1023 at 6.8 us, after the ramp, while the sink's
-   mirror loop leaves its railed start (D2 rising from 0 V), again with "trouble with node
-   ``ibias``". ``ibias`` stays within 0.1 mV there, so the reported node is probably not the
-   cause. The likelier hazard is Newton failing on a fast regenerative event at -40 C (a
-   level-shifter latch, the mirror loop's release); this was not confirmed by a run. The
-   committed ``benches/nodesets.spice`` was written before the capacitor was added, and the
-   static benches converge from it at the three corners in the CI run. The cause is not mended.
+   stopped at ss_cold in the state of code 1023 at 6.8 us, after the ramp, again with
+   "trouble with node ``ibias``". The next note traces that stop to the extracted sink.
+
+Nodeset ramp stopped by the extracted sink at ss_cold
+   ``signoff sim signoff/thedra.toml nodesets --corner ss_cold`` stopped at 6.809 us in the
+   state of code 1023. The run's deck, run by hand with ``set ngdebug``, reports "node ibias
+   is nan" at every retry down to a step of 6e-20 s, and so does the same deck with Sparse 1.3
+   in place of KLU. The Newton solution is therefore NaN, and ``ibias`` is named only because
+   it is the first node checked. Some device evaluation returns NaN. Which one was not found.
+
+   The stop falls in the sink's release from its railed start (the figures in this paragraph
+   come from that deck, on the previous cells). Through the ramp no current
+   reaches IN, D2 floats up to 0.54 V on leakage from SUM while D1 sits at 0.09 V, and the
+   mirror OTA holds CASG at 0 V. The segment current only arrives 1 us after the ramp, once
+   the segment line's cascode gate has slewed down from where the ramp left it, and IN then
+   rises to 0.9 V in about 0.5 us. M9 conducts only after CASG has slewed about 1.1 V at
+   2.2 V/us, so the MSB current steps onto SUM and the output amplifier slews. In the state of
+   code 1023 its folding node YL snaps back at 40 to 56 V/us at the stop. The outcome hung on
+   the time step: with a maximum step of 40, 45, 50 or 55 ns the deck stopped at 6.81 us,
+   with 20, 35, 60, 70 or 100 ns it completed.
+
+   With the cells of this revision and the ramps started from 0 V (next note), the same corner
+   stopped in the states 512 and 511 at 6.62 us instead, where no node moved faster than
+   8.2 V/us. The only nodes in motion were CASG, still slewing, and the inner nodes of the trim
+   stacks, and six devices of the 24-device stack of T0 sat at a drain-source voltage under
+   0.1 uV. That state's deck was then run by hand at maximum steps from 20 to 70 ns with the
+   sink's netlist changed in a scratch copy:
+
+   ===================================================================  ==============
+   sink netlist in the state 512 deck, ss_cold                          runs stopped
+   ===================================================================  ==============
+   extracted, as signed off                                             5 of 8
+   schematic                                                            0 of 8
+   extracted without its 801 coupling capacitors                        0 of 4
+   extracted without the 216 couplings of trim stack inner nodes        0 of 4
+   extracted without the 44 couplings between inner nodes of two stacks 1 of 4
+   extracted without the 54 couplings of inner nodes to IN              1 of 4
+   extracted with ``pre_layout=1`` on every device                      1 of 4
+   extracted with a 0.5/8 um bleed NMOS on VBN from D2 to VSS           1 of 1
+   ===================================================================  ==============
+
+   The eight steps were 20, 30, 40, 45, 50, 55, 60 and 70 ns, and the four were 40, 55, 60 and
+   70 ns, where the signed-off netlist stops. The hazard therefore lies in the drawn sink. The
+   inner straps of the trim stacks couple to each other (up to 14.5 fF between trim1_5 and
+   trim2_2) and to IN, so the fast rise of IN kicks nodes that the stacks, still in weak
+   inversion, barely hold. The schematic has the same devices and railed start and never
+   stopped.
+
+   The bleed on D2 closes the mirror loop from power-up. In the state of code 1023 on the
+   previous cells it held CASG at 0.66 V through the ramp, and the dip of SUM fell from 0.26 to
+   0.12 V and the fastest slew of YL from 40 to 56 V/us to 0.4 V/us. It did not remove the stop in the state 512 deck, and its current
+   (about 1/16 of the VBN reference by its size) would add to M. A weak pull-up on CASG
+   (0.5/8 um PMOS on VBP) was also tried and left CASG at 0.008 V, because the OTA sinks its
+   full current while D2 sits above D1.
+
+   Proposed change for the sink, which is not made here because its layout is being drawn
+   again: shield the trim stacks' inner straps from each other and from IN with VSS, so that
+   the inner nodes keep only the couplings of the schematic. The bleed on D2 can be added in
+   the same pass to remove the railed start, with M2 narrowed by about 0.1 um for its current.
+   Until then ``make nodesets`` stops at ss_cold, and ``benches/nodesets.spice`` is still the
+   file written before the filter on IBIAS. The static benches converge from it at the three
+   corners with the cells of this revision (see the note on the rated gate lengths).
+
+Nodeset ramps began from a stepped operating point
+   Every state of the ``nodesets`` bench first solved an operating point with VDD at 0 V. The
+   bias cell's node X and the level shifters' latch nodes then float, the matrix is singular,
+   and every log showed dynamic gmin stepping. At ss_cold, in the state cal, gmin and source
+   stepping both failed once the cells of this revision were in, and ngspice fell back to a
+   transient operating point. The ramps now start from 0 V on every node (``uic``), as at
+   power-up, and no log of ``signoff sim -j 2 signoff/thedra.toml nodesets`` shows stepping.
+   Note that the ``startup`` and ``calibrate`` decks begin the same way, and their logs show
+   the same stepping at 0 s (at ss_cold the startup log shows dynamic and true gmin and source
+   stepping failing before the transient operating point). Those decks were not changed.
+
+Rated gate lengths and wire loads in the macro
+   The level shifters and the comparator moved to the rated gate lengths (see Level shifters
+   and Output path), and the comparator, ``ota_n`` and ``casc_p`` gained their estimated wire
+   loads. In ``ota_n`` these are 5 fF on the output, which runs about 40 um to the cascode's
+   gate, 2 fF on each folding node, 2.5 fF on the mirror node and 1.5 fF on the tail and the
+   cascode biases. In ``casc_p`` they are 5 fF on D, the route to SUM, the sink input or VSS,
+   1.5 fF on the line strap and 1 fF or less on the gate and the dummy's middle node. The cell
+   has no VSS pin, so its loads return to VDD as those of the array do. The static benches
+   converge from the committed nodesets with no gmin or source stepping in any log. The rows
+   that these changes can move gave (schematic leaves, extracted sink, the values before in
+   parentheses):
+
+   ==========================  ======================  ======================  ======================
+   row                         tt                      ss_cold                 ff_hot
+   ==========================  ======================  ======================  ======================
+   dnl_carry, 5 seeds (LSB)    -0.077 to +0.089        -0.074 to +0.081        -0.098 to +0.090
+                               (-0.077 to +0.089)      (-0.168 to +0.042)      (-0.162 to +0.049)
+   trim_code, 5 seeds          31 to 34 (31 to 34)     31 to 35 (30 to 35)     30 to 33 (30 to 33)
+   ready_error, 5 seeds (LSB)  -0.0003 to +0.0001      -0.0001 to +0.0004      -0.0007 to +0.0006
+   ready (cycles)              61.5                    61.5                    61.5
+   startup (us)                3.78 (3.78)             4.82 (4.82)             2.52 (2.51)
+   settle, -40 / 125 C (us)    1.66 / 1.14             1.88 / 0.98             0.87 / 1.06
+                               (1.62 / 1.10)           (1.85 / 0.98)           (0.86 / 1.04)
+   pm_out, pm_dump (deg)       88.2, 89.4              88.5, 89.4              87.8, 89.3
+   pm_segment (deg)            89.6                    89.7                    89.5
+   psrr_code0 (dB)             47.3 (47.5)             51.8 (52.2)             42.6 (42.7)
+   psrr_code1023 (dB)          49.8 (49.9)             54.3 (54.5)             43.8 (43.8)
+   ==========================  ======================  ======================  ======================
+
+   The figures come from ``signoff sim -j 2 signoff/thedra.toml calibrate --corner X --samples
+   5``, ``startup``, ``fullscale``, ``stability`` and ``psrr`` at each corner. ``transfer_inl``
+   is 0.025 LSB at tt, ``pm_bias`` 68.3, 70.2 and 66.0 degrees, and ``pm_amp_cal`` 60.4 to
+   60.9 degrees. The ``mirror_trim`` and ``model`` rows with their mismatch seeds, the
+   ``outpath`` and ``switch_charge`` benches and ``make crossings`` were not run again.
