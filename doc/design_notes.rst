@@ -512,7 +512,11 @@ Calibration stopped in the supply ramp at ss_cold, seed 3
 
    The capacitor moved the failure rather than curing its cause. With it, ``make nodesets``
    stopped at ss_cold in the state of code 1023 at 6.8 us, after the ramp, again with
-   "trouble with node ``ibias``". The next note traces that stop to the extracted sink.
+   "trouble with node ``ibias``". The next note traces that stop to the extracted sink. The
+   late flip of T5 and FS is not part of it, because that ramp holds VDDL at its final level
+   from the start. With the pull-downs at the rated length the shifters now flip at 0.82 V of
+   VDDL at ss_cold in the ``lshift`` bench (0.90 V before), and ``startup`` and ``calibrate
+   --samples 5`` complete at ss_cold (see the note on the rated gate lengths in the macro).
 
 Nodeset ramp stopped by the extracted sink at ss_cold
    ``signoff sim signoff/thedra.toml nodesets --corner ss_cold`` stopped at 6.809 us in the
@@ -539,21 +543,23 @@ Nodeset ramp stopped by the extracted sink at ss_cold
    0.1 uV. That state's deck was then run by hand at maximum steps from 20 to 70 ns with the
    sink's netlist changed in a scratch copy:
 
-   ===================================================================  ==============
-   sink netlist in the state 512 deck, ss_cold                          runs stopped
-   ===================================================================  ==============
-   extracted, as signed off                                             5 of 8
-   schematic                                                            0 of 8
-   extracted without its 801 coupling capacitors                        0 of 4
-   extracted without the 216 couplings of trim stack inner nodes        0 of 4
-   extracted without the 44 couplings between inner nodes of two stacks 1 of 4
-   extracted without the 54 couplings of inner nodes to IN              1 of 4
-   extracted with ``pre_layout=1`` on every device                      1 of 4
-   extracted with a 0.5/8 um bleed NMOS on VBN from D2 to VSS           1 of 1
-   ===================================================================  ==============
+   ======================================================================  ==============
+   sink netlist in the state 512 deck, ss_cold                             runs stopped
+   ======================================================================  ==============
+   extracted, as signed off                                                5 of 8
+   schematic                                                               0 of 8
+   extracted without its 801 coupling capacitors                           0 of 4
+   extracted without the 216 couplings of trim stack inner nodes           0 of 4
+   extracted with those couplings moved to VSS, as by a shield             0 of 8
+   extracted without the 44 couplings between inner nodes of two stacks    1 of 4
+   extracted without the 54 couplings of inner nodes to IN                 1 of 4
+   extracted with ``pre_layout=1`` on every device                         1 of 4
+   extracted with a 0.5/8 um bleed NMOS on VBN from D2 to VSS              1 of 1
+   ======================================================================  ==============
 
    The eight steps were 20, 30, 40, 45, 50, 55, 60 and 70 ns, and the four were 40, 55, 60 and
-   70 ns, where the signed-off netlist stops. The hazard therefore lies in the drawn sink. The
+   70 ns, where the signed-off netlist stops. The hazard therefore comes with the drawn sink's
+   wiring. The
    inner straps of the trim stacks couple to each other (up to 14.5 fF between trim1_5 and
    trim2_2) and to IN, so the fast rise of IN kicks nodes that the stacks, still in weak
    inversion, barely hold. The schematic has the same devices and railed start and never
@@ -561,14 +567,15 @@ Nodeset ramp stopped by the extracted sink at ss_cold
 
    The bleed on D2 closes the mirror loop from power-up. In the state of code 1023 on the
    previous cells it held CASG at 0.66 V through the ramp, and the dip of SUM fell from 0.26 to
-   0.12 V and the fastest slew of YL from 40 to 56 V/us to 0.4 V/us. It did not remove the stop in the state 512 deck, and its current
-   (about 1/16 of the VBN reference by its size) would add to M. A weak pull-up on CASG
+   0.12 V and the fastest slew of YL from 40 to 56 V/us to 0.4 V/us. It did not remove the
+   stop in the state 512 deck, and its current (about 1/16 of the VBN reference by its size)
+   would add to M. A weak pull-up on CASG
    (0.5/8 um PMOS on VBP) was also tried and left CASG at 0.008 V, because the OTA sinks its
    full current while D2 sits above D1.
 
    Proposed change for the sink, which is not made here because its layout is being drawn
-   again: shield the trim stacks' inner straps from each other and from IN with VSS, so that
-   the inner nodes keep only the couplings of the schematic. The bleed on D2 can be added in
+   again: shield the trim stacks' inner straps from each other and from IN with VSS, which
+   the run with those couplings moved to VSS stands for. The bleed on D2 can be added in
    the same pass to remove the railed start, with M2 narrowed by about 0.1 um for its current.
    Until then ``make nodesets`` stops at ss_cold, and ``benches/nodesets.spice`` is still the
    file written before the filter on IBIAS. The static benches converge from it at the three
@@ -617,5 +624,7 @@ Rated gate lengths and wire loads in the macro
    The figures come from ``signoff sim -j 2 signoff/thedra.toml calibrate --corner X --samples
    5``, ``startup``, ``fullscale``, ``stability`` and ``psrr`` at each corner. ``transfer_inl``
    is 0.025 LSB at tt, ``pm_bias`` 68.3, 70.2 and 66.0 degrees, and ``pm_amp_cal`` 60.4 to
-   60.9 degrees. The ``mirror_trim`` and ``model`` rows with their mismatch seeds, the
-   ``outpath`` and ``switch_charge`` benches and ``make crossings`` were not run again.
+   60.9 degrees. ``mirror_trim --samples 5`` gives trim steps from 0.2554 to 0.2682 LSB
+   (largest) and from 0.2085 to 0.2456 LSB (smallest) over the three corners. The ``model``
+   rows with their mismatch seeds, the ``outpath`` and ``switch_charge`` benches and ``make
+   crossings`` were not run again.
