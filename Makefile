@@ -88,7 +88,7 @@ sim: all
 # the three corners; run after a circuit change
 .PHONY: nodesets
 nodesets: all
-	signoff sim signoff/thedra.toml nodesets
+	signoff sim signoff/thedra.toml nodesets -j 2
 	tclsh scripts/nodesets.tcl build/signoff/thedra.sim.nodesets/spec/nodesets benches/nodesets.spice benches/bias_nodesets.spice
 
 # HV devices of the built netlists and of the extracted sink against their rated gate lengths

@@ -27,7 +27,8 @@ rcode7 code7 low_source 100
 rcode8 code8 low_source 100
 rcode9 code9 msb_source 100
 
-.tran 5n 98u 0 20n
+* start every node at 0 V with the supplies, so the run skips the operating point
+.tran 5n 98u 0 20n uic
 .save v(out) v(vdd) vdd#branch v(ready) v(rst_n) v(fs) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(xcore.xanalog.outl) v(xcore.xanalog.dref) v(xcore.xanalog.d1) v(xcore.xanalog.d2)
 .control

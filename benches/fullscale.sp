@@ -26,7 +26,8 @@ rcode7 code7 b7_source 100
 rcode8 code8 b8_source 100
 rcode9 code9 b9_source 100
 
-.tran 5n 65u 0 20n
+* start every node at 0 V with the supplies, so the run skips the operating point
+.tran 5n 65u 0 20n uic
 .save v(out)
 .control
 run

@@ -33,7 +33,8 @@ rcode7 code7 low_source 100
 rcode8 code8 low_source 100
 rcode9 code9 msb_source 100
 
-.tran 5n 174u 0 20n
+* start every node at 0 V with the supplies, so the run skips the operating point
+.tran 5n 174u 0 20n uic
 .save v(out) v(vref) v(vdd) v(xcore.vgp)
 .control
 run

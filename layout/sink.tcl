@@ -22,7 +22,8 @@ set spine {VSS VDD IN D1 D2 SUM MSB MSBB CASG_D CASG_L VBN VBP}
 foreach prefix {T TB trim} {
     for {set bit 0} {$bit < 6} {incr bit} { lappend spine $prefix$bit }
 }
-lappend spine t0a t0m t0c t1m t2m t3m t4m t5m casc pref ota_vcn ota_vcp ota_fa ota_fb ota_na
+lappend spine t0a t0m t0c shield_t1m t1m shield_t2m t2m shield_t3m t3m shield_t4m t4m shield_t5m t5m shield_casc
+lappend spine casc pref ota_vcn ota_vcp ota_fa ota_fb ota_na
 set ports {VDD VSS VBN VBP IN D1 D2 CASG_D CASG_L SUM MSB MSBB T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5}
 
 proc snap {value} { expr {round($value * 200.0) / 200.0} }
@@ -363,6 +364,29 @@ rect via5 [expr {$x - 0.45}] [expr {$ty - 0.45}] [expr {$x + 0.45}] [expr {$ty +
 via m4 via4 m5 $x $ty
 via m3 via3 m4 $x $ty
 dict lappend trunk_ys CASG_D $ty
+
+# Shield the middle nodes of the trim stacks from each other with VSS trunks, tied at every
+# substrate tie they cross. Their long trunks side by side coupled 9 to 15 fF between stacks, and
+# the stacks' inner nodes, held only by series devices at a few nA, then stalled Newton in the
+# cold supply ramp.
+puts "sink.tcl: shields"
+foreach net $spine {
+    if {![regexp {^shield_(.+)$} $net -> next]} continue
+    set neighbours [list [lindex $spine [expr {[lsearch $spine $net] - 1}]] $next]
+    set ys [concat {*}[lmap neighbour $neighbours {dict get $trunk_ys $neighbour}]]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    set x [trunk_x $net]
+    set ties [lmap tap_y $tap_ys {expr {$tap_y + 0.3 > $y1 - 5.0 && $tap_y + 0.3 < $y2 + 5.0 ? $tap_y + 0.3 : [continue]}}]
+    if {[llength $ties] == 0} { error "shield $net crosses no substrate tie" }
+    set y1 [tcl::mathfunc::min $y1 {*}$ties]
+    set y2 [tcl::mathfunc::max $y2 {*}$ties]
+    rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.18}] [expr {$x + 0.15}] [expr {$y2 + 0.18}]
+    foreach tie $ties {
+        via m1 via1 m2 $x $tie
+        via m2 via2 m3 $x $tie
+    }
+}
 
 # Draw the trunks, the ports' up to the top edge, and label the ports there
 puts "sink.tcl: spine"
