@@ -2,7 +2,8 @@ THEDRA operating points for nodesets, from a supply ramp in each static state
 
 .include static.spice
 
-vdd vdd 0 pwl 0 0 5u {vdd}
+* ramp over 20 us: in 5 us the power-up at code 1023 stops ngspice at ss_cold (design notes)
+vdd vdd 0 pwl 0 0 20u {vdd}
 
 .control
 * Ramp the supply in each state the static benches use, let the gate line and the loops
@@ -45,7 +46,7 @@ foreach state $states
   save v(out)
   * Start from every node at 0 V, as at power-up. An operating point with VDD at 0 V has
   * floating latch and bias nodes and needs gmin stepping.
-  tran 20n 40u 0 50n uic
+  tran 20n 60u 0 50n uic
   wrnodev nodes_{$name}.txt
   destroy all
 end

@@ -189,16 +189,57 @@ Rejection across the band at the end codes
    - CC at 9 pF (77 um) with MT at 1/15 um and CK at 9.5 um gave 41.7 dB at code 0 at tt,
      0.5 dB above CC at 6 pF with the same CK, for 1960 um2 more MIM.
 
-Nodeset ramp still stops at ss_cold with the new driver
-   ``make nodesets`` stops at ss_cold in the states of code 512 and of the calibration, at
-   8.76 us with "timestep too small" at node ``ibias``, while tt and ff_hot complete. The
-   committed ``benches/nodesets.spice`` was kept, without its line on the removed capacitor CV,
-   and the static benches converge from it with no gmin or source stepping at the three
-   corners (``psrr``, ``gateline``). The bias cell's nodesets for the block decks now sit in
-   ``benches/bias_nodesets.spice``, which ``scripts/nodesets.tcl`` writes from the state of code
-   0, which completed at every corner. Written with ``-`` in place of the static file, it
-   writes the bias file alone, as was done here from ``signoff sim signoff/thedra.toml nodesets``
-   at tt and ss_cold and then at ff_hot.
+Switch gates at VSS took the out line's ripple
+   The 0.69 %/V of line current that the out line's on switches take into their gates at VSS
+   (previous entry) sets a floor that no gate-line driver can lift. Every switch that carries
+   current into SUM or the mirror now turns on to VSWL, a level that follows VDD, so the ripple
+   on its channel no longer moves charge into its gate: the reference switch SR and the segment
+   switch SS sit on VSWL, and each out-line switch of a bit and of the half step is driven by an
+   inverter from VDD to VSWL, fed from BB (1/0.6 um devices). The dump line's current is lost
+   anyway, so its switches keep a low level of VSS, through inverters of the same size that only
+   match the delay. VSWL comes from the bias cell: two 2/2 um PMOS diodes from VDD on a 2 uA
+   sink of two VBN copies, with 5 pF of MIM to VDD, so it sits about 2.2 V under VDD (0.84 V at
+   tt). The diodes hold it to VDD through about 175 kOhm and the sink's drain has about
+   20 MOhm to VSS, so it follows VDD to about 1 % by those figures. A full-scale step turns 511
+   switch gates on to it and moves it by 0.13 V, which decays with about 1.5 us; the switches
+   stay well on, so no unit current changes (``fullscale`` at tt, VSWL saved in a copy of the
+   deck).
+
+   With the slow loop of the previous entry and CK re-sized, this alone gave 46.4 to 48.8 dB at
+   codes 0 and 1023 across the band at the three corners (CK 9.5 um), and 41 dB or more for CK
+   from 9 to 10.5 um (``signoff sim signoff/thedra.toml psrr --corner C``).
+
+Slow gate-line start moved the end codes
+   With the 40 kHz loop, ``fullscale`` gave ``end_error_lsb`` of 0.57 LSB at tt and 1.93 LSB
+   at tt, 125 C, against the ``end_linearity`` row of 1 LSB, while ``transfer`` at the same
+   codes was unchanged. The bench reads code 128 20 us after the supply ramp, and VGP was still
+   settling then: after the start-up assist released, VDD - VGP overshot by 81 mV at 9 us and
+   decayed with the loop's time constant of about 4 us (``startup`` at tt with VGP and RC saved
+   by hand). The diode on VGP now has 80 unit-sized devices at 16 uA from a sink of sixteen
+   copies (MNK, with MNKC doubled), which moves its pole with the 55 pF of gates to about
+   250 kHz, and CC is 3 pF, so the loop crosses at 79 kHz with 75 degrees (``gateline``:
+   75.1, 76.7 and 73.0 degrees at tt, ss_cold and ff_hot). ``start_us`` falls to 8.1, 9.0 and
+   7.5 us, and ``end_error_lsb`` to 0.06 LSB at tt. By its branch currents the bias cell now draws
+   about 24 uA (13.1 uA before, 8 uA more in the diode, 2 uA for VSWL, 1 uA for DREF's copy),
+   above the 15 uA of the plan's bias budget; the mid-code supply current stays far inside its
+   row.
+   A loop twice as fast again (CC 2 pF, 24 uA in the diode) gave 117 kHz and 73.7 degrees, but
+   38.0 dB at code 0 across the band at tt, because the reference branch's capacitance to VSS
+   (next entry) then reached the units over a wider band.
+
+Reference branch capacitance in the loop
+   The loop copies into the units whatever current the reference branch loses to capacitance
+   to VSS, and at 1 uA even 20 fF is 1.3 %/V at 100 kHz. DREF, the drain voltage that the three
+   line OTAs follow, carried their inputs and its wire. It now comes from a copy of the
+   reference branch in the bias cell (ten unit-sized devices and a copy of MCR), and the
+   reference's own drain REFD, which only the reference switch and MCR touch, is a separate
+   port between the array and the bias cell, routed inside the VDD mesh (its wire load is to
+   VDD). What remains is the capacitance of the VBP and VBN lines, which CK returns at 54 fF
+   (6 um). With the 79 kHz loop, CK at 5.5, 6.0 and 6.5 um gives 41.3, 45.5 and 48.3 dB at
+   code 0 across the band at tt, and CK at 6 um gives 45.9 and 44.2 dB at ss_cold and ff_hot
+   (``signoff sim signoff/thedra.toml psrr --corner C``). CK is a match of capacitance to
+   capacitance, so it holds across the band, but it still tracks the VBP and VBN loads: a
+   change of the OTAs' or the amplifier's bias devices must be followed by a ``psrr`` run.
 
 Sink mirror
 -----------
@@ -828,7 +869,37 @@ Nodeset ramps began from a stepped operating point
    power-up, and no log of ``signoff sim -j 2 signoff/thedra.toml nodesets`` shows stepping.
    Note that the ``startup`` and ``calibrate`` decks begin the same way, and their logs show
    the same stepping at 0 s (at ss_cold the startup log shows dynamic and true gmin and source
-   stepping failing before the transient operating point). Those decks were not changed.
+   stepping failing before the transient operating point). The ``startup``, ``calibrate`` and
+   ``fullscale`` decks now start from 0 V on every node as well.
+
+Shields between the trim stacks, and the ramp that still stops
+   The sink's layout now runs a VSS trunk beside each middle-node trunk of the trim stacks (t1m
+   to t5m), tied at every substrate tie it crosses. The largest coupling between two stacks in
+   the extracted netlist fell from 14.5 fF to 0.3 fF, DRC and LVS pass, the cell is 117.7 um
+   wide (114.0 um before), and ``sink_gain`` stays at 512.02, 511.96 and 512.14 units.
+
+   With the cells of all the repairs together (rated shifters, the amplifier's damper, the
+   switch drivers, the faster gate line) ``make nodesets`` still stopped, at ss_cold in the
+   state of code 1023 at 7.16 us, while the mirror loop left its railed start and OUT slewed
+   towards code 1023. The same deck completed with the schematic sink, with every coupling of
+   the extracted sink moved to VSS, and also with only the couplings of the trim nodes or only
+   the others moved, so no single coupling is the cause. Loading the state's code 3 us after
+   the ramp moved the stop to that code step at tt and ff_hot (8.2 to 8.3 us), and loading it
+   over 0.5 us stopped all three corners while the level shifters flipped. With the shifters of
+   the previous revision that step completed at tt, and at ff_hot once the amplifier of the
+   previous revision was in as well. The stop therefore follows fast regenerative events in
+   several cells, and no device was found that returns the NaN.
+
+   The ``nodesets`` bench now ramps the supply over 20 us, and every state completes at the
+   three corners (``make nodesets``, 4.1 min, no stepping in any log), so
+   ``benches/nodesets.spice`` and ``benches/bias_nodesets.spice`` are written from this
+   revision. At fast devices and -40 C the 20 us ramp still stops in the state of code 0 at
+   10.06 us, and with the shifters' latch pull-ups at 0.5/1 um or their pull-downs at 4/0.6 um
+   it stops there at 4.72 us, although both variants complete the three corners. So ``make
+   nodesets_ff_cold`` stops, and ``benches/nodesets_ff_cold.spice`` is the file written before
+   the switch drivers and the faster gate line. The cause is not mended, and the hazard is
+   open: a power-up at code 1023 in 5 us at ss_cold stops ngspice, as does the ramp at fast
+   devices and -40 C. It stands in ``signoff/pending``.
 
 Rated gate lengths and wire loads in the macro
    The level shifters and the comparator moved to the rated gate lengths (see Level shifters

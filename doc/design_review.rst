@@ -286,3 +286,103 @@ could not fail. Figures are from the schematic unless the row says otherwise.
        140 kHz, as the datasheet states.
      - Rows ``psrr_code0`` and ``psrr_code1023`` at three corners (CI run; figures in the
        README), and the crossing runs, whose lowest figure is 40.7 dB at ff, 3.0 V and 125 C.
+
+Findings on the signed-off macro
+--------------------------------
+
+The schematic macro with the sink drawn, signed off at three corners, was read again as a
+design review, with runs at corners that the sign-off does not use. Every figure below comes from
+the CI run that the README names unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R29
+     - Rejection of VDD at codes 0 and 1023 rested on a cancellation in the bias cell that peaked
+       near 80 kHz and fell to 23 to 29 dB from 280 kHz to 1 MHz.
+     - serious
+     - The gate line sits on a diode to VDD fed by a cascoded sink, set by the reference loop
+       through an inverting stage referred to VDD. The out-line switches turn on to VSWL, which
+       follows VDD, so their gates take no ripple current from the line, and DREF comes from a
+       copy of the reference branch (design notes, Bias).
+     - ``psrr`` prints the worst figure from 10 kHz to 300 kHz and the figure at 1 MHz at codes
+       0, 512 and 1023. Rows ``psrr_band``, ``psrr_code0_band`` and ``psrr_code1023_band`` at
+       three corners, stretch rows at 1 MHz.
+   * - R30
+     - HV devices shorter than the lengths for which the gate is rated: bit switches, MSB and trim
+       switches, amplifier output devices and switches, comparator, level shifters.
+     - serious
+     - Every sg13_hv device is at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The sink was drawn
+       again with its switches at 0.6 um.
+     - ``make gates`` (in ``make check``) lists every HV device of the built netlists and of the
+       extracted sink below its rated length and fails on any: none. The rows that the switches
+       move (settle, ready_error, the margins, startup) at three corners.
+   * - R31
+     - outamp, feedback, comparator, ota_n and casc_p had no estimated wire loads.
+     - moderate
+     - Estimated loads on their nets, each with its sizing in a comment.
+     - The built netlists; the macro benches at three corners.
+   * - R32
+     - The pending row on the kit's DRC deck described a fault of the deck that signoff runs.
+     - minor
+     - The row's reason starts with ``tool:``; ``scripts/layout_rules.tcl`` stays the stand-in.
+     - ``signoff/pending``, ``make rules``.
+   * - R33
+     - The carry after calibration was never simulated away from the calibration's supply and
+       temperature.
+     - moderate
+     - Not built yet: the ``drift`` bench.
+     - ``signoff/pending`` (``carry_drift``).
+   * - R34
+     - The macro cannot be turned off and cannot reuse a stored trim.
+     - moderate
+     - Not built yet: power-down, trim load and readback.
+     - ``signoff/pending`` (``power_down``).
+   * - R35
+     - Only the sink is drawn.
+     - serious
+     - Not built yet: the array, the output path and the comparator drawn next.
+     - ``signoff/pending`` (``drawn_leaves``).
+   * - R36
+     - The amplifier had 94 to 98 degrees of phase margin but 6.5 to 8.1 dB of gain margin, and
+       rang at 30 MHz in the start-up at fast devices, 3.6 V and -40 C. The ring is a large-signal
+       state of the class AB stage, where MOP sources milliamps and the loop through the class AB
+       pair then has gain above one.
+     - serious
+     - An RC damper from GP to VDD (about 360 fF and 16 kOhm), with Cf at 4.8 pF for the margin
+       with C_int (design notes, Output path).
+     - ``stability`` prints the gain margin of every loop in every state; own rows ``gm_amp``
+       at three corners and ``startup_ff_cold``, ``pm_amp_ff_cold`` and ``gm_amp_ff_cold`` at
+       fast devices, 3.6 V and -40 C.
+   * - R37
+     - A case that took the IBIAS pin to follow VDD.
+     - wrong for this design
+     - None: the pin sits on the source of a cascode whose gate is referred to VSS (R8).
+     - ``psrr`` with the bench's 1 GOhm and 1 pF source.
+   * - R38
+     - In power-down the bench's IBIAS current would come from VDD.
+     - serious
+     - Not built yet: the pin is released in power-down.
+     - ``signoff/pending`` (``power_down``).
+   * - R39
+     - A stored or kept trim misses the carry row once the temperature moves.
+     - serious
+     - Not built yet: a wake-up calibrates again by default, and ``drift`` states the figure.
+     - ``signoff/pending`` (``carry_drift``).
+   * - R40
+     - A wake-up could raise READY on a trim that was neither searched nor loaded.
+     - serious
+     - Not built yet: every start runs the search or loads TRIM_IN.
+     - ``signoff/pending`` (``power_down``).
+   * - R41
+     - Merged parallel devices at extraction would lose the segment's separate mismatch draws or
+       cost CPU time.
+     - serious
+     - Not built yet: the array's layout joins middle nodes within each schematic instance only.
+     - ``signoff/pending`` (``drawn_leaves``).

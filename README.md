@@ -349,14 +349,21 @@ that file again after a circuit change:
 
     make nodesets
 
-Note that `make nodesets` stops at present: its supply ramp at ss_cold in the state of code
-1023 ends on "timestep too small" (design notes), so the committed file is the one written
-before the filter on IBIAS was added to the bias cell.
+The nodesets bench ramps the supply over 20 us in each state. With a 5 us ramp, ngspice stops at
+ss_cold in the state of code 1023 ("timestep too small" on a NaN solution), and the 20 us ramp
+still stops at fast devices and -40 C, so `make nodesets_ff_cold`, which writes
+`benches/nodesets_ff_cold.spice` for the stability runs at that point, stops as well. That file
+is the one written before the switch drivers and the faster gate line were added. The design
+notes describe the hazard, which is open and listed in `signoff/pending`.
 
 The model's block decks (`benches/blocks/model_units.sp`, `benches/outpath.sp`,
-`benches/blocks/outpath_step.sp`) set the bias cell's nodes from the same solutions, as
-quadratics in the supply, and `scripts/model.tcl` sets every unrolled unit's inner node, so
-they also converge without stepping. The units deck stops rather than steps gmin.
+`benches/blocks/outpath_step.sp`) include `benches/bias_nodesets.spice`, which `make nodesets`
+writes from the same runs: the bias cell's nodes at code 0 as quadratics in the supply.
+`scripts/model.tcl` sets every unrolled unit's inner node, so these decks also converge
+without stepping. The units deck stops rather than steps gmin.
+
+The macro transients (calibrate, fullscale, startup) start from 0 V on every node (`uic`),
+because every supply starts at 0 V.
 
 The trim sweep has its own nodesets in `benches/blocks/loop_mirror_nodesets.spice`, written by
 the script beside it from the sweep's operating points at the three corners.
