@@ -4,6 +4,8 @@
 * in the state that msb_on and ci_on select. A node of one bit follows that bit's
 * b<N>_on, and every other node is interpolated on the lower nine bits (lower).
 * State 512 is the calibration's closed phase with the CI nodes of state 511.
+* Its line on the bias cell's removed capacitor CV was deleted by hand, because make
+* nodesets_ff_cold stops with the present cells (design notes).
 .nodeset v(amp_d)={ci_on ? 1.7999 : msb_on ? (1.7999 + 0.92092*lower/511) : (0.88189 + 0.9164*lower/511)}
 .nodeset v(amp_l)={ci_on ? 1.7999 : msb_on ? (1.7999 + 0.92092*lower/511) : (0.88189 + 0.9164*lower/511)}
 .nodeset v(b0)={ci_on ? 4.66625e-09 : msb_on ? (b0_on ? 1.32 : 4.66625e-09) : (b0_on ? 1.32 : 4.70145e-09)}
@@ -177,7 +179,6 @@
 .nodeset v(xanalog.xbias.xcg.1)={ci_on ? 1.6009 : msb_on ? (1.6009 + 0*lower/511) : (1.6009 + 0*lower/511)}
 .nodeset v(xanalog.xbias.xci.1)={ci_on ? 0.784628 : msb_on ? (0.784628 + 0*lower/511) : (0.784628 + 0*lower/511)}
 .nodeset v(xanalog.xbias.xck.1)={ci_on ? 0.759893 : msb_on ? (0.759893 + 0*lower/511) : (0.759893 + 0*lower/511)}
-.nodeset v(xanalog.xbias.xcv.1)={ci_on ? 2.63989 : msb_on ? (2.63989 + 0*lower/511) : (2.63989 + 0*lower/511)}
 .nodeset v(xanalog.xbias.xcx.1)={ci_on ? 3.59518 : msb_on ? (3.59518 + 0*lower/511) : (3.59518 + 0*lower/511)}
 .nodeset v(xanalog.xcasc_dmp.dummy_mid)={ci_on ? 3.53879 : msb_on ? (3.53879 + 0*lower/511) : (3.53879 + 0*lower/511)}
 .nodeset v(xanalog.xcasc_out.dummy_mid)={ci_on ? 3.53879 : msb_on ? (3.53879 + 0*lower/511) : (3.53879 + 0*lower/511)}

@@ -272,10 +272,13 @@ specification of this macro runs VDD up to 3.6 V, where those gates see 3.6 V. T
 cells use the same devices and are characterised at 3.6 V, which is the condition this macro
 relies on.
 
-Some devices are shorter than the lengths for which the rating is given. PMOS devices of
-0.45 um are used in the bit switches and the segment switch of the array and in the level
-shifters, and NMOS devices of 0.45 um and 0.5 um in the comparator, the feedback switches, the
-level shifters, the output amplifier and the sink. No
+Every HV device is at least as long as the rated length of its type, 0.6 um for NMOS and
+0.5 um for PMOS. The shortest devices sit at those lengths: the PMOS switches of the array and
+the level shifters' PMOS drivers at 0.5 um, and the sink's MSB steering and trim switches, the
+output amplifier's NMOS output device, the feedback switches, the comparator's NMOS devices and
+the level shifters' NMOS devices at 0.6 um, with their widths scaled to keep their
+on-resistance and speed. ``make gates`` (part of ``make check``) lists every HV device of the built netlists
+and of the extracted sink that is shorter than its rated length, and fails on any. No
 gate-oxide lifetime assessment has been made for the macro at 3.3 V or at 3.6 V.
 
 Results
@@ -603,11 +606,13 @@ picture below.
 .. figure:: sink_layout.png
    :width: 400
 
-   The drawn sink, 114.0 um by 252.3 um. M1 and M2 are single 9 um fingers in four rows of five
+   The drawn sink, 117.7 um by 252.0 um. M1 and M2 are single 9 um fingers in four rows of five
    in the middle, placed as a checkerboard that is point symmetric about the centre, with a dummy
    finger at each row end. Each trim stack is split in two halves, above and below the mirror
    rows. The OTA's PMOS row sits in one N-well inside a ring of well ties, and the Metal3 trunks
-   at the right carry the nets between rows to the ports at the top edge.
+   at the right carry the nets between rows to the ports at the top edge. A VSS trunk runs
+   beside each trunk that joins the two halves of a trim stack, so that the stacks do not
+   couple to each other.
 
 The sink's own configuration (``signoff run signoff/sink.toml``) judges the drawn cell alone: the
 kit's DRC, LVS against the schematic, and the ``sink_gain`` row on the extracted netlist.

@@ -148,7 +148,9 @@ The sink (mirror, trim segments, cascodes, MSB steering and the mirror OTA) is d
 `doc/sink_layout.png`. M1 and M2 are single 9 um fingers in four rows of five, placed as a
 checkerboard that is point symmetric about the array centre, with a dummy finger at each row end.
 Each trim stack is split in two halves, the first above and the second below the mirror rows,
-each centred on the array axis. Every row of devices has its own channel of Metal2 tracks, and
+each centred on the array axis. A VSS trunk runs beside each Metal3 trunk that joins the two halves
+of a trim stack, tied at every substrate tie it crosses, so that the stacks do not couple to
+each other. Every row of devices has its own channel of Metal2 tracks, and
 the nets that join rows run on Metal3 trunks at the right, where the ports are labelled at the
 top edge. A substrate tie runs across the cell beside every row, and the ties join into a ring.
 The OTA's PMOS row sits in one N-well inside a ring of well ties.
