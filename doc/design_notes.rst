@@ -705,6 +705,25 @@ Nodesets on the extracted sink
    nodeset on the node between them has no matrix element under KLU and aborted the operating
    point, so the ammeter was dropped, because the ideal source already gives the input current.
 
+Trim codes spread wider after the repairs
+   The CI run after the repairs gave trim codes from 23 to 44 over the five seeds at the three
+   corners (30 to 35 before), with the same seed near the same code at every corner, and the
+   carry after calibration from -0.170 to +0.092 LSB. The largest trim step grew from 0.268 to
+   0.309 LSB. Both stay inside their rows (4 to 59, at most 0.35 LSB). The array and the sink
+   netlists gained devices and the sink was extracted again, so the fixed seeds probably draw
+   other values for the same devices; the cause was not traced further.
+
+Sign-off run time after the repairs
+   The first CI run of the repaired macro took 39.7 min and 196 core-minutes (``/usr/bin/time``
+   around ``.ci/run``), against 26.6 min before. A calibration run at tt alone takes 292 s
+   (about 2.5 min before), and the macro transients run three to five times longer inside the
+   sign-off run than alone. Three calibration runs at tt side by side, one without ``uic``, one
+   with the level shifters and one with the amplifier of the revision before the repairs, took
+   242, 255 and 261 s, so no single change is the cost. The
+   planted fault ``assist_drain_slip``, which had rerun ``startup`` at every corner (769 s for
+   the fault phase), now aims at ``startup_ff_cold``, the one start-up run at fast devices and
+   -40 C, which its dead gate line fails as it fails every corner.
+
 Model and transfer
 ------------------
 

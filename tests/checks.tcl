@@ -48,3 +48,15 @@ proc check_error {name script pattern} {
     incr ::failed
     puts "FAIL  $name: no error"
 }
+
+# Real and imaginary parts of gain / ((1 + jf/p1)(1 + jf/p2)...) at frequency f
+proc pole_response {gain poles f} {
+    set re $gain
+    set im 0.0
+    foreach pole $poles {
+        set x [expr {$f / $pole}]
+        set d [expr {1.0 + $x * $x}]
+        lassign [list [expr {($re + $im * $x) / $d}] [expr {($im - $re * $x) / $d}]] re im
+    }
+    return [list $re $im]
+}

@@ -94,16 +94,7 @@ check_error "a loop below one fails" {measure::phase_margin $frequencies [lmap v
 
 puts "gain margin"
 # T = A / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), A = 1000, p1 = 1 kHz, p2 = 5 MHz, p3 = 20 MHz
-proc three_pole {f} {
-    set re 1000.0
-    set im 0.0
-    foreach pole {1e3 5e6 20e6} {
-        set x [expr {$f / $pole}]
-        set d [expr {1.0 + $x * $x}]
-        lassign [list [expr {($re + $im * $x) / $d}] [expr {($im - $re * $x) / $d}]] re im
-    }
-    return [list $re $im]
-}
+proc three_pole {f} { pole_response 1000.0 {1e3 5e6 20e6} $f }
 proc response {body from decades points} {
     set frequencies {}
     set real {}

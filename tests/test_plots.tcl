@@ -67,19 +67,7 @@ check_error "missing data file fails" {measure::read_wrdata [file join $cases no
 
 puts "loop gain"
 # three poles at 1 kHz, 1 MHz and 10 MHz with a gain of 1000: the phase passes -180 and must not wrap
-proc three_pole {f} {
-    set re 1000.0
-    set im 0.0
-    foreach pole {1e3 1e6 1e7} {
-        set x [expr {$f / $pole}]
-        set d [expr {1.0 + $x * $x}]
-        set next_re [expr {($re + $im * $x) / $d}]
-        set next_im [expr {($im - $re * $x) / $d}]
-        set re $next_re
-        set im $next_im
-    }
-    return [list $re $im]
-}
+proc three_pole {f} { pole_response 1000.0 {1e3 1e6 1e7} $f }
 set frequencies {}
 set real {}
 set imaginary {}

@@ -82,12 +82,18 @@ then at 125 C, of each corner.
 
 The ctrl rows time the routed controller at its own slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) corners in one run, so they stand in the tt column. The `outpath` bench simulates the
-amplifier and feedback alone, without the sink. The end-code rejection rests on a cancellation
-in the bias cell that is tuned near 100 kHz: it falls below 40 dB above about 140 kHz (see the
-datasheet). The five planted faults are each caught by their row in the same run.
+amplifier and feedback alone, without the sink. The rows that end in `_ff_cold` run the fast
+corner at -40 C, where the amplifier once rang at start-up. The rejection rows hold the worst
+figure from 10 kHz to 300 kHz at codes 0, 512 and 1023 with no tuned cancellation: the gate
+line sits on a diode to VDD, the out-line switches turn on to a level that follows VDD, and the
+line OTAs take DREF from a copy of the reference branch. At 1 MHz, a stretch figure, code 1023
+stays below 40 dB. The five planted faults are each caught by their row in the same run.
 
-The only entry in `signoff/pending` is a finding in a kit file: the kit's KLayout deck misses
-two wide lines side by side, which `scripts/layout_rules.tcl` counts instead.
+`signoff/pending` lists a finding in a kit file (the kit's KLayout deck misses two wide lines
+side by side, which `scripts/layout_rules.tcl` counts instead), the simulator stop in fast
+start-up events that is not mended (design notes), and the parts that are not built yet:
+power-down with trim load and readback, the carry-drift bench and the drawing of the other
+leaves.
 
 ### Run times
 
@@ -127,6 +133,10 @@ To run what CI runs, the project's own tests, the layout rule check on the drawn
 
     make test
 
+The own tests include `make gates`, which lists every sg13_hv device of the built netlists and
+of the extracted sink that is shorter than its rated gate length (0.6 um NMOS, 0.5 um PMOS) and
+fails on any.
+
 To run the shortest block benches at the crossing corners (about four minutes, not part of CI)
 and write `doc/crossings.rst` again:
 
@@ -159,10 +169,10 @@ The OTA's PMOS row sits in one N-well inside a ring of well ties.
 
 | item | result |
 |---|---|
-| cell | 114.0 um x 252.3 um, 28,769 um2 |
+| cell | 117.7 um x 252.0 um, 29,828 um2 |
 | DRC (kit deck) | no violation |
 | LVS | 110 devices and 24 ports match |
-| extracted wiring capacitance | 1654 fF (IN 643, D2 148, D1 137) |
+| extracted wiring capacitance | 1738 fF (IN 643, D2 147, D1 137) |
 | M(trim 32), units, row `sink_gain` | 512.02 (tt), 511.96 (ss_cold), 512.14 (ff_hot), limit 512 ± 0.5 |
 | trim steps, LSB | 0.2470 to 0.2502 (tt), 0.2455 to 0.2493 (ss_cold), 0.2505 to 0.2531 (ff_hot) |
 
