@@ -305,9 +305,9 @@ marked "not judged" lies outside the corners of its row.
    * - ``dnl_carry``
      - within +-0.5 LSB
      - schematic, extracted sink
-     - -0.077 to +0.089
-     - -0.168 to +0.042
-     - -0.162 to +0.049
+     - -0.170 to +0.092
+     - -0.142 to +0.031
+     - -0.072 to +0.090
      - DNL from code 511 to 512 after calibration, 5 seeds
    * - ``ready``
      - at most 80 cycles
@@ -319,16 +319,16 @@ marked "not judged" lies outside the corners of its row.
    * - ``settle``
      - at most 5 us
      - schematic, extracted sink
-     - 1.62 / 1.10
-     - 1.85 / 0.98
-     - 0.86 / 1.04
+     - 1.11 / 0.849
+     - 1.21 / 1.01
+     - 1.03 / 0.718
      - Code 0 to 1023, to 1 LSB, at -40 C and 125 C
    * - ``settle_stretch``
      - at most 2 us
      - schematic, extracted sink
-     - 1.62 / 1.10
-     - 1.85 / 0.98
-     - 0.86 / 1.04
+     - 1.11 / 0.849
+     - 1.21 / 1.01
+     - 1.03 / 0.718
      - Stretch goal, gates nothing
    * - ``span_typical``
      - 2.0255 to 2.0665 V
@@ -340,37 +340,37 @@ marked "not judged" lies outside the corners of its row.
    * - ``end_linearity``
      - at most 1 LSB
      - schematic, extracted sink
-     - 0.016 / 0.029
-     - 0.021 / 0.038
-     - 0.011 / 0.019
+     - 0.042 / 0.093
+     - 0.052 / 0.071
+     - 0.027 / 0.091
      - Codes 0 and 1023 against the line through two codes of their half, at -40 C and 125 C
    * - ``psrr``
      - at least 40 dB
      - schematic, extracted sink
-     - 63.9
+     - 64.7
      - 63.3
-     - 64.0
+     - 67.4
      - VDD to OUT at 100 kHz, code 512
    * - ``pm_amp``
      - at least 55 deg
      - schematic, extracted sink
-     - 95.4
-     - 96.3
-     - 94.2
+     - 85.7
+     - 86.4
+     - 84.2
      - Output amplifier with 10 pF, worst of codes 0, 512 and 1023
    * - ``pm_out``
      - at least 45 deg
      - schematic, extracted sink
-     - 88.2
+     - 88.1
      - 88.5
-     - 87.9
+     - 87.8
      - Out-line cascode loop, codes 0 and 1023
    * - ``pm_dump``
      - at least 45 deg
      - schematic, extracted sink
-     - 89.4
-     - 89.5
      - 89.3
+     - 89.4
+     - 89.2
      - Dump-line cascode loop, code 0
    * - ``pm_segment``
      - at least 45 deg
@@ -382,42 +382,42 @@ marked "not judged" lies outside the corners of its row.
    * - ``pm_mirror``
      - at least 45 deg
      - schematic, extracted sink
-     - 70.7
-     - 71.1
-     - 70.1
+     - 70.4
+     - 70.8
+     - 69.8
      - Sink-mirror cascode loop, code 0
    * - ``startup``
      - at most 20 us
      - schematic, extracted sink
-     - 3.78
-     - 4.82
-     - 2.51
+     - 8.11
+     - 8.96
+     - 7.45
      - From the end of the supply ramp to OUT within 1 LSB, codes 512 and 0, both supply orders
    * - ``idd``
      - at most 500 uA
      - schematic, extracted sink
-     - 178.6
+     - 189.4
      - not judged
      - not judged
      - VDD current at code 512 after calibration
    * - ``inl_model``
      - at most 1.0 LSB
      - model
-     - 0.109 to 0.218
-     - 0.111 to 0.252
-     - 0.085 to 0.183
+     - 0.083 to 0.241
+     - 0.105 to 0.261
+     - 0.066 to 0.221
      - Worst INL against the end-point line over all 1024 codes after calibration, 20 seeds
    * - ``inl_model_stretch``
      - at most 0.5 LSB
      - model
-     - 0.109 to 0.218
-     - 0.111 to 0.252
-     - 0.085 to 0.183
+     - 0.083 to 0.241
+     - 0.105 to 0.261
+     - 0.066 to 0.221
      - Stretch goal, 20 seeds, gates nothing
    * - ``agreement``
      - at most 1.0 LSB
      - model and schematic
-     - 0.016
+     - 0.017
      - not judged
      - not judged
      - Largest difference at 16 codes, both at trim 32 with the logic held still
@@ -459,73 +459,143 @@ marked "not judged" lies outside the corners of its row.
    * - ``ready_error``
      - within +-1 LSB
      - schematic, extracted sink
-     - -0.0003 to +0.0002
-     - -0.0002 to +0.0004
-     - -0.0019 to +0.0003
+     - -0.0030 to +0.0028
+     - -0.0029 to +0.0023
+     - -0.0040 to +0.0056
      - Project row. OUT at READY against the settled output at code 0, 5 seeds
    * - ``trim_code``
      - 4 to 59
      - schematic, extracted sink
-     - 31 to 34
-     - 30 to 35
-     - 30 to 33
+     - 24 to 43
+     - 23 to 44
+     - 25 to 43
      - Project row. Trim code after calibration, 5 seeds
    * - ``trim_step_max``
      - at most 0.35 LSB
      - schematic, extracted sink
-     - 0.256 to 0.267
-     - 0.255 to 0.267
-     - 0.259 to 0.268
+     - 0.262 to 0.305
+     - 0.261 to 0.309
+     - 0.264 to 0.300
      - Project row. Largest trim step over the 64 codes, 5 seeds
    * - ``trim_step_min``
      - at least 0.15 LSB
      - schematic, extracted sink
-     - 0.213 to 0.241
-     - 0.209 to 0.238
-     - 0.221 to 0.246
+     - 0.227 to 0.246
+     - 0.224 to 0.245
+     - 0.234 to 0.249
      - Project row. Smallest trim step over the 64 codes, 5 seeds
    * - ``pm_bias``
      - at least 45 deg
      - schematic, extracted sink
-     - 68.3
-     - 70.2
-     - 66.0
-     - Project row. Gate-line driver with the whole VGP load
+     - 75.1
+     - 76.7
+     - 73.0
+     - Project row. Gate-line loop with the whole VGP load
    * - ``pm_amp_cal``
      - at least 55 deg
      - schematic, extracted sink
-     - 60.4
-     - 60.9
-     - 60.8
+     - 59.1
+     - 60.6
+     - 58.0
      - Project row. Output amplifier with C_int on SUM, calibration closed phase
+   * - ``gm_amp``
+     - at least 10 dB
+     - schematic, extracted sink
+     - 18.0
+     - 15.2
+     - 18.1
+     - Project row. Output amplifier gain margin, worst of the four states
    * - ``outpath_inl``
      - at most 0.2 LSB
      - schematic
      - 0.017
-     - 0.011
-     - 0.090
+     - 0.012
+     - 0.089
      - Project row. Amplifier and feedback alone, +-51.2 uA into SUM
    * - ``psrr_code0``
      - at least 40 dB
      - schematic, extracted sink
-     - 47.5
-     - 52.2
-     - 42.7
+     - 62.5
+     - 59.2
+     - 49.8
      - Project row. VDD to OUT at 100 kHz, code 0
    * - ``psrr_code1023``
      - at least 40 dB
      - schematic, extracted sink
-     - 49.9
-     - 54.5
-     - 43.8
+     - 59.7
+     - 54.3
+     - 50.4
      - Project row. VDD to OUT at 100 kHz, code 1023
+   * - ``psrr_band``
+     - at least 40 dB
+     - schematic, extracted sink
+     - 52.8
+     - 52.1
+     - 54.0
+     - Project row. Worst from 10 kHz to 300 kHz, code 512
+   * - ``psrr_code0_band``
+     - at least 40 dB
+     - schematic, extracted sink
+     - 45.4
+     - 45.7
+     - 43.9
+     - Project row. Worst from 10 kHz to 300 kHz, code 0
+   * - ``psrr_code1023_band``
+     - at least 40 dB
+     - schematic, extracted sink
+     - 46.9
+     - 46.3
+     - 44.6
+     - Project row. Worst from 10 kHz to 300 kHz, code 1023
+   * - ``psrr_1mhz``
+     - at least 40 dB
+     - schematic, extracted sink
+     - 41.7
+     - 41.2
+     - 41.9
+     - Project stretch row. 1 MHz, code 512, gates nothing
+   * - ``psrr_code0_1mhz``
+     - at least 40 dB
+     - schematic, extracted sink
+     - 42.4
+     - 41.1
+     - 42.4
+     - Project stretch row. 1 MHz, code 0, gates nothing
+   * - ``psrr_code1023_1mhz``
+     - at least 40 dB
+     - schematic, extracted sink
+     - 38.0
+     - 36.8
+     - 38.7
+     - Project stretch row. 1 MHz, code 1023, gates nothing
    * - ``transfer_inl``
      - at most 0.5 LSB
      - schematic, extracted sink
-     - 0.025
+     - 0.024
      - not judged
      - not judged
      - Project row. INL at the 16 codes of ``transfer`` at trim 32, before calibration
+   * - ``startup_ff_cold``
+     - at most 20 us
+     - schematic, extracted sink
+     - not judged
+     - not judged
+     - 5.51
+     - Project row. As ``startup``, fast devices at 3.6 V and -40 C
+   * - ``pm_amp_ff_cold``
+     - at least 55 deg
+     - schematic, extracted sink
+     - not judged
+     - not judged
+     - 85.5
+     - Project row. Output amplifier phase margin, fast devices at 3.6 V and -40 C
+   * - ``gm_amp_ff_cold``
+     - at least 10 dB
+     - schematic, extracted sink
+     - not judged
+     - not judged
+     - 16.1
+     - Project row. Output amplifier gain margin, fast devices at 3.6 V and -40 C
    * - ``sink_gain``
      - 511.5 to 512.5 units
      - extracted sink
@@ -581,11 +651,11 @@ with the extracted sink, as the sign-off runs do. No plot shows mismatch, ss_col
 
    Rejection of a ripple on VDD at OUT, at codes 0, 512 and 1023. Run: ``signoff sim
    signoff/thedra.toml psrr --corner tt --samples 0 --out build/plots/psrr``, nominal devices at
-   tt. At 100 kHz code 512 gives 63.9 dB, and codes 0 and 1023 give 47.5 and 49.9 dB. At the end
-   codes the rejection rests on a cancellation in the bias cell that is tuned near 100 kHz, so
-   it peaks near 70 kHz, falls to about 49 dB at low frequency and drops below 40 dB above about
-   140 kHz. Ripple on VDD above that frequency must be filtered on the chip if the end codes
-   set a threshold.
+   tt. At 100 kHz code 512 gives 64.7 dB, and codes 0 and 1023 give 62.5 and 59.7 dB. The worst
+   figures from 10 kHz to 300 kHz are 52.8, 45.4 and 46.9 dB at codes 512, 0 and 1023, with no
+   tuned cancellation: the gate line sits on a diode to VDD, and the out-line switches turn on
+   to a level that follows VDD. At 1 MHz the figures are 41.7, 42.4 and 38.0 dB, so a ripple
+   near 1 MHz should be filtered on the chip where code 1023 sets a threshold.
 
 .. figure:: plots/loop_gain.png
    :width: 640

@@ -715,7 +715,9 @@ Trim codes spread wider after the repairs
 
 Sign-off run time after the repairs
    The first CI run of the repaired macro took 39.7 min and 196 core-minutes (``/usr/bin/time``
-   around ``.ci/run``), against 26.6 min before. A calibration run at tt alone takes 292 s
+   around ``.ci/run``), against 26.6 min before, and the run after the fault below was aimed
+   at one run took 34.6 min and 211 core-minutes, with its longest run (``startup_ff_cold``)
+   at 1809 s. Both miss the aims of 30 minutes, 200 core-minutes and 10 minutes a run. A calibration run at tt alone takes 292 s
    (about 2.5 min before), and the macro transients run three to five times longer inside the
    sign-off run than alone. Three calibration runs at tt side by side, one without ``uic``, one
    with the level shifters and one with the amplifier of the revision before the repairs, took

@@ -48,36 +48,46 @@ then at 125 C, of each corner.
 
 | row | limit | source | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
 |---|---|---|---|---|---|
-| dnl_carry, LSB | within ±0.5 | transistors | -0.077 to +0.089 | -0.168 to +0.042 | -0.162 to +0.049 |
+| dnl_carry, LSB | within ±0.5 | transistors | -0.170 to +0.092 | -0.142 to +0.031 | -0.072 to +0.090 |
 | ready, cycles | ≤ 80 | transistors | 61.5 | 61.5 | 61.5 |
-| settle, us | ≤ 5 (stretch 2) | transistors | 1.62 / 1.10 | 1.85 / 0.98 | 0.86 / 1.04 |
-| span_typical, V | 2.0255 to 2.0665 | transistors | 2.0434 | | |
-| end_linearity, LSB | ≤ 1 | transistors | 0.016 / 0.029 | 0.021 / 0.038 | 0.011 / 0.019 |
-| psrr (code 512), dB | ≥ 40 | transistors | 63.9 | 63.3 | 64.0 |
-| pm_amp, deg | ≥ 55 | transistors | 95.4 | 96.3 | 94.2 |
-| pm_out, deg | ≥ 45 | transistors | 88.2 | 88.5 | 87.9 |
-| pm_dump, deg | ≥ 45 | transistors | 89.4 | 89.5 | 89.3 |
+| settle, us | ≤ 5 (stretch 2) | transistors | 1.11 / 0.849 | 1.21 / 1.01 | 1.03 / 0.718 |
+| span_typical, V | 2.0255 to 2.0665 | transistors | 2.0434 |  |  |
+| end_linearity, LSB | ≤ 1 | transistors | 0.042 / 0.093 | 0.052 / 0.071 | 0.027 / 0.091 |
+| psrr (code 512), dB | ≥ 40 | transistors | 64.7 | 63.3 | 67.4 |
+| pm_amp, deg | ≥ 55 | transistors | 85.7 | 86.4 | 84.2 |
+| pm_out, deg | ≥ 45 | transistors | 88.1 | 88.5 | 87.8 |
+| pm_dump, deg | ≥ 45 | transistors | 89.3 | 89.4 | 89.2 |
 | pm_segment, deg | ≥ 45 | transistors | 89.6 | 89.7 | 89.5 |
-| pm_mirror, deg | ≥ 45 | transistors | 70.7 | 71.1 | 70.1 |
-| startup, us | ≤ 20 | transistors | 3.78 | 4.82 | 2.51 |
-| idd at mid code, uA | ≤ 500 | transistors | 178.6 | | |
-| inl_model, LSB | ≤ 1 (stretch 0.5) | model | 0.109 to 0.218 | 0.111 to 0.252 | 0.085 to 0.183 |
-| agreement, LSB | ≤ 1 | model and transistors | 0.016 | | |
-| ctrl_bench, failures | 0 | RTL and model | 0 | | |
-| ctrl_reset, unknown outputs | 0 | RTL | 0 | | |
-| ctrl_route, violations | 0 | routed controller | 0 | | |
-| ctrl_setup, ns | ≥ 0 | routed controller | 198.56 | | |
-| ctrl_hold, ns | ≥ 0 | routed controller | 0.101 | | |
-| ready_error, LSB (own row) | within ±1 | transistors | -0.0003 to +0.0002 | -0.0002 to +0.0004 | -0.0019 to +0.0003 |
-| trim_code (own row) | 4 to 59 | transistors | 31 to 34 | 30 to 35 | 30 to 33 |
-| trim_step_max, LSB (own row) | ≤ 0.35 | transistors | 0.256 to 0.267 | 0.255 to 0.267 | 0.259 to 0.268 |
-| trim_step_min, LSB (own row) | ≥ 0.15 | transistors | 0.213 to 0.241 | 0.209 to 0.238 | 0.221 to 0.246 |
-| pm_bias, deg (own row) | ≥ 45 | transistors | 68.3 | 70.2 | 66.0 |
-| pm_amp_cal, deg (own row) | ≥ 55 | transistors | 60.4 | 60.9 | 60.8 |
-| outpath_inl, LSB (own row) | ≤ 0.2 | transistors, schematic only | 0.017 | 0.011 | 0.090 |
-| psrr_code0, dB (own row) | ≥ 40 | transistors | 47.5 | 52.2 | 42.7 |
-| psrr_code1023, dB (own row) | ≥ 40 | transistors | 49.9 | 54.5 | 43.8 |
-| transfer_inl, LSB (own row) | ≤ 0.5 | transistors | 0.025 | | |
+| pm_mirror, deg | ≥ 45 | transistors | 70.4 | 70.8 | 69.8 |
+| startup, us | ≤ 20 | transistors | 8.11 | 8.96 | 7.45 |
+| idd at mid code, uA | ≤ 500 | transistors | 189.4 |  |  |
+| inl_model, LSB | ≤ 1 (stretch 0.5) | model | 0.083 to 0.241 | 0.105 to 0.261 | 0.066 to 0.221 |
+| agreement, LSB | ≤ 1 | model and transistors | 0.017 |  |  |
+| ctrl_bench, failures | 0 | RTL and model | 0 |  |  |
+| ctrl_reset, unknown outputs | 0 | RTL | 0 |  |  |
+| ctrl_route, violations | 0 | routed controller | 0 |  |  |
+| ctrl_setup, ns | ≥ 0 | routed controller | 198.56 |  |  |
+| ctrl_hold, ns | ≥ 0 | routed controller | 0.101 |  |  |
+| ready_error, LSB (own row) | within ±1 | transistors | -0.0030 to +0.0028 | -0.0029 to +0.0023 | -0.0040 to +0.0056 |
+| trim_code (own row) | 4 to 59 | transistors | 24 to 43 | 23 to 44 | 25 to 43 |
+| trim_step_max, LSB (own row) | ≤ 0.35 | transistors | 0.262 to 0.305 | 0.261 to 0.309 | 0.264 to 0.300 |
+| trim_step_min, LSB (own row) | ≥ 0.15 | transistors | 0.227 to 0.246 | 0.224 to 0.245 | 0.234 to 0.249 |
+| pm_bias, deg (own row) | ≥ 45 | transistors | 75.1 | 76.7 | 73.0 |
+| pm_amp_cal, deg (own row) | ≥ 55 | transistors | 59.1 | 60.6 | 58.0 |
+| gm_amp, dB (own row) | ≥ 10 | transistors | 18.0 | 15.2 | 18.1 |
+| outpath_inl, LSB (own row) | ≤ 0.2 | transistors, schematic only | 0.017 | 0.012 | 0.089 |
+| psrr_code0, dB (own row) | ≥ 40 | transistors | 62.5 | 59.2 | 49.8 |
+| psrr_code1023, dB (own row) | ≥ 40 | transistors | 59.7 | 54.3 | 50.4 |
+| psrr_band, dB (own row) | ≥ 40 | transistors | 52.8 | 52.1 | 54.0 |
+| psrr_code0_band, dB (own row) | ≥ 40 | transistors | 45.4 | 45.7 | 43.9 |
+| psrr_code1023_band, dB (own row) | ≥ 40 | transistors | 46.9 | 46.3 | 44.6 |
+| psrr_1mhz, dB (own stretch row) | ≥ 40 | transistors | 41.7 | 41.2 | 41.9 |
+| psrr_code0_1mhz, dB (own stretch row) | ≥ 40 | transistors | 42.4 | 41.1 | 42.4 |
+| psrr_code1023_1mhz, dB (own stretch row) | ≥ 40 | transistors | 38.0 | 36.8 | 38.7 |
+| transfer_inl, LSB (own row) | ≤ 0.5 | transistors | 0.024 |  |  |
+| startup_ff_cold, us (own row) | ≤ 20 | transistors | | | 5.51 at -40 C |
+| pm_amp_ff_cold, deg (own row) | ≥ 55 | transistors | | | 85.5 at -40 C |
+| gm_amp_ff_cold, dB (own row) | ≥ 10 | transistors | | | 16.1 at -40 C |
 | sink_gain, units (sink.toml) | 511.5 to 512.5 | extracted sink | 512.02 | 511.96 | 512.14 |
 
 The ctrl rows time the routed controller at its own slow (1.08 V, 125 C) and fast (1.32 V,
@@ -97,25 +107,29 @@ leaves.
 
 ### Run times
 
-The CI run took 26.6 minutes on this machine's 8 cores. Its simulations add up to about
-161 core-minutes, the times of each run folder of the report (`build/signoff/thedra`):
+The CI run took 34.6 minutes on this machine's 8 cores and 211 core-minutes of CPU time
+(`/usr/bin/time` around `.ci/run`, builds and the controller's flow included). Both are above
+the aims of 30 minutes and 200 core-minutes. The run folders of the report
+(`build/signoff/thedra`) give these wall times, which add up to more than the CPU time because
+the transients run three to six times longer side by side than alone:
 
 | bench | runs | sum, min | longest run, s |
 |---|---|---|---|
-| model | 60 | 63.0 | 85 |
-| calibrate | 16 | 46.6 | 223 |
-| fullscale | 7 | 12.1 | 130 |
-| startup | 3 | 11.0 | 224 |
-| mirror_trim | 15 | 3.3 | 16 |
-| ctrl_flow | 1 | 2.3 | 140 |
-| stability | 3 | 0.9 | 18 |
-| agreement | 1 | 0.6 | 36 |
-| transfer | 1 | 0.4 | 25 |
-| psrr, gateline, outpath, ctrl_bench, ctrl_reset | 11 | 0.4 | 5 |
-| planted faults | 14 | 20.5 | 439 |
+| calibrate | 16 | 130.3 | 969 |
+| model | 60 | 86.5 | 144 |
+| fullscale | 7 | 77.5 | 716 |
+| startup | 4 | 73.9 | 1809 |
+| mirror_trim | 15 | 8.5 | 54 |
+| ctrl_flow | 1 | 3.1 | 188 |
+| stability | 4 | 1.8 | 41 |
+| agreement, transfer, psrr, gateline, outpath, ctrl_bench, ctrl_reset | 11 | 2.2 | 54 |
 
-The longest single run is the planted fault `assist_drain_slip` at ss_cold, whose stuck bias
-node makes the start-up transient take 7.3 minutes.
+The planted faults took 264 s of wall time after the rows. The longest single run is the
+start-up at fast devices and -40 C (`startup_ff_cold`), which took 1809 s in the run, while
+the start-up at tt and at tt, -40 C took 265 s side by side with nothing else running, and a
+calibration at tt took 969 s in the run against 292 s alone. Runs in the CI run therefore
+exceed the 10 minutes allowed for one run. The design notes record the cause as far as it was
+traced.
 
 ## Getting started
 
