@@ -652,10 +652,14 @@ with the extracted sink, as the sign-off runs do. No plot shows mismatch, ss_col
    Rejection of a ripple on VDD at OUT, at codes 0, 512 and 1023. Run: ``signoff sim
    signoff/thedra.toml psrr --corner tt --samples 0 --out build/plots/psrr``, nominal devices at
    tt. At 100 kHz code 512 gives 64.7 dB, and codes 0 and 1023 give 62.5 and 59.7 dB. The worst
-   figures from 10 kHz to 300 kHz are 52.8, 45.4 and 46.9 dB at codes 512, 0 and 1023, with no
-   tuned cancellation: the gate line sits on a diode to VDD, and the out-line switches turn on
-   to a level that follows VDD. At 1 MHz the figures are 41.7, 42.4 and 38.0 dB, so a ripple
-   near 1 MHz should be filtered on the chip where code 1023 sets a threshold.
+   figures from 10 kHz to 300 kHz are 52.8, 45.4 and 46.9 dB at codes 512, 0 and 1023. The gate
+   line sits on a diode to VDD, and the out-line switches turn on to a level that follows VDD,
+   so the end codes stay near 49 dB at low frequency and above 45 dB across the band. The peak
+   near 100 kHz at the end codes is where the loop's falling correction meets the capacitive
+   match of the reference network (CK in the bias cell), so the 100 kHz figures of the end
+   codes sit on that peak, and the band figures are the ones to design with. At 1 MHz the
+   figures are 41.7, 42.4 and 38.0 dB, so a ripple near 1 MHz should be filtered on the chip
+   where code 1023 sets a threshold.
 
 .. figure:: plots/loop_gain.png
    :width: 640

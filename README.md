@@ -93,10 +93,11 @@ then at 125 C, of each corner.
 The ctrl rows time the routed controller at its own slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) corners in one run, so they stand in the tt column. The `outpath` bench simulates the
 amplifier and feedback alone, without the sink. The rows that end in `_ff_cold` run the fast
-corner at -40 C, where the amplifier once rang at start-up. The rejection rows hold the worst
-figure from 10 kHz to 300 kHz at codes 0, 512 and 1023 with no tuned cancellation: the gate
-line sits on a diode to VDD, the out-line switches turn on to a level that follows VDD, and the
-line OTAs take DREF from a copy of the reference branch. At 1 MHz, a stretch figure, code 1023
+corner at -40 C, where the amplifier once rang at start-up. The band rejection rows hold the worst
+figure from 10 kHz to 300 kHz at codes 0, 512 and 1023: the gate line sits on a diode to VDD,
+the out-line switches turn on to a level that follows VDD, and the line OTAs take DREF from a
+copy of the reference branch. The 100 kHz figures of the end codes sit on a peak where the
+loop's correction meets the capacitive match of the reference network (datasheet). At 1 MHz, a stretch figure, code 1023
 stays below 40 dB. The five planted faults are each caught by their row in the same run.
 
 `signoff/pending` lists a finding in a kit file (the kit's KLayout deck misses two wide lines
