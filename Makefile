@@ -101,7 +101,8 @@ build/extracted/sink.spice: build/gds/sink.gds
 	@test -s $@
 
 # nodesets of the stability bench at fast devices and -40 C, which the supply cannot tell from
-# ff_hot; the ramp at code 512 stops there, so that state comes from the calibration's closed phase
+# ff_hot; the ramp at code 512 stopped there, so that state comes from the calibration's closed phase.
+# With the present cells the ramp at code 0 stops there as well (design notes), so this target fails.
 .PHONY: nodesets_ff_cold
 nodesets_ff_cold: all
 	signoff sim signoff/thedra.toml nodesets --corner ff_hot --at temp=-40 --out build/signoff/thedra.sim.nodesets_ff_cold

@@ -2,8 +2,9 @@ THEDRA operating points for nodesets, from a supply ramp in each static state
 
 .include static.spice
 
-* ramp over 20 us: in 5 us the power-up at code 1023 stops ngspice at ss_cold (design notes)
-vdd vdd 0 pwl 0 0 20u {vdd}
+* ramp over supply_ramp (20 us, static.spice): in 5 us the power-up at code 1023 stops ngspice at
+* ss_cold (design notes)
+vdd vdd 0 pwl 0 0 {supply_ramp} {vdd}
 
 .control
 * Ramp the supply in each state the static benches use, let the gate line and the loops

@@ -7,7 +7,8 @@ ibias ibias 0 1u
 ribias ibias 0 1g
 cibias ibias 0 1p
 * VREF follows the supply ramp of the nodesets bench, as on the chip; DC elsewhere
-vref vref_source 0 dc {vdd/2} pwl 0 0 20u {vdd/2}
+.param supply_ramp=20u
+vref vref_source 0 dc {vdd/2} pwl 0 0 {supply_ramp} {vdd/2}
 rvref vref vref_source 10k
 cload out 0 10p
 vddl vddl 0 {vddl}
