@@ -64,7 +64,9 @@ Pins
      - in
      - VDD
      - Output reference at VDD/2. It drives gates only, and the 4 pF integration capacitor
-       C_int while the macro calibrates, so it carries no DC current.
+       C_int while the macro calibrates, so it carries no DC current. OUT follows VREF one for
+       one, so VREF must be free of the VDD ripple. A VREF divided down from VDD passes half of
+       the ripple to OUT, and the rejection figures hold only for a clean VREF.
    * - OUT
      - out
      - VDD
@@ -164,7 +166,8 @@ The output is offset binary about VREF. With the mirror calibrated,
 where ``I_u`` is the unit current of the array and ``R_f`` the feedback resistor of the output
 amplifier. The unit current is derived from IBIAS, 100 nA for 1 uA, and ``R_f`` is 20 kOhm of
 rppd, so the LSB is 2.0 mV at tt. Code 0 gives VREF - 1.024 V and code 1023 gives VREF + 1.022 V,
-which is 0.626 V to 2.672 V at VDD = 3.3 V.
+which is 0.626 V to 2.672 V at VDD = 3.3 V. Device mismatch also adds an offset at mid code,
+which calibration does not correct.
 
 Calibration trims only the mirror, never the gain. The LSB is proportional to IBIAS, so 1 % more
 bias current gives a 1 % larger LSB. It is also proportional to the sheet resistance of rppd,
@@ -198,10 +201,11 @@ resistor figures and is not a simulation result.
      - 1.84
      - 1.879
 
-Over the whole range of the resistor and of temperature the LSB lies between 1.78 mV and
-2.25 mV. If you need an absolute threshold, you can derive IBIAS from a voltage reference across
-an rppd resistor on the same chip. The LSB then depends on the ratio of the two resistors
-instead of the sheet resistance.
+Without device mismatch, over the whole range of the resistor and of temperature the LSB lies
+between 1.78 mV and 2.25 mV. Device mismatch in the bias cell's mirrors moves the LSB further,
+and calibration does not correct it. If you need an absolute threshold, you can derive IBIAS
+from a voltage reference across an rppd resistor on the same chip. The LSB then depends on the
+ratio of the two resistors and on that mismatch instead of the sheet resistance.
 
 Start-up and calibration
 ------------------------
@@ -649,7 +653,9 @@ with the extracted sink, as the sign-off runs do. No plot shows mismatch, ss_col
 .. figure:: plots/psrr.png
    :width: 640
 
-   Rejection of a ripple on VDD at OUT, at codes 0, 512 and 1023. Run: ``signoff sim
+   Rejection of a ripple on VDD at OUT, at codes 0, 512 and 1023, with a clean VREF through its
+   10 kOhm source. OUT follows VREF one for one, so these figures and the rejection rows above
+   hold only for a VREF free of the VDD ripple. Run: ``signoff sim
    signoff/thedra.toml psrr --corner tt --samples 0 --out build/plots/psrr``, nominal devices at
    tt. At 100 kHz code 512 gives 64.7 dB, and codes 0 and 1023 give 62.5 and 59.7 dB. The worst
    figures from 10 kHz to 300 kHz are 52.8, 45.4 and 46.9 dB at codes 512, 0 and 1023. The gate

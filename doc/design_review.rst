@@ -386,3 +386,9 @@ the CI run that the README names unless the row says otherwise.
      - serious
      - Not built yet: the array's layout joins middle nodes within each schematic instance only.
      - ``signoff/pending`` (``drawn_leaves``).
+   * - R42
+     - The datasheet gave the LSB range from rppd alone and invited a VREF divided from VDD.
+     - moderate
+     - The datasheet says that mismatch moves the LSB and offset uncorrected, and that VREF must be
+       ripple-free.
+     - None: text only.
