@@ -654,8 +654,8 @@ with the extracted sink, as the sign-off runs do. No plot shows mismatch, ss_col
    :width: 640
 
    Rejection of a ripple on VDD at OUT, at codes 0, 512 and 1023, with a clean VREF through its
-   10 kOhm source. OUT follows VREF one for one, so these figures and the rejection rows above
-   hold only for a VREF free of the VDD ripple. Run: ``signoff sim
+   10 kOhm source. These figures and the rejection rows above hold only for such a VREF (Pins,
+   VREF). Run: ``signoff sim
    signoff/thedra.toml psrr --corner tt --samples 0 --out build/plots/psrr``, nominal devices at
    tt. At 100 kHz code 512 gives 64.7 dB, and codes 0 and 1023 give 62.5 and 59.7 dB. The worst
    figures from 10 kHz to 300 kHz are 52.8, 45.4 and 46.9 dB at codes 512, 0 and 1023. The gate

@@ -270,7 +270,7 @@ The layer numbers are those of the kit's KLayout DRC deck:
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply |
 | VDDL | supply | 1.08 to 1.32 V | logic supply |
 | IBIAS | in | VDD | 1 uA is drawn out of this pin |
-| VREF | in | VDD | half supply and free of the VDD ripple, which OUT would follow one for one; gate and C_int loads only |
+| VREF | in | VDD | half supply, free of the VDD ripple (datasheet, Pins); gate and C_int loads only |
 | OUT | out | VDD | DAC output, 10 pF |
 | CLK | in | VDDL | 1 MHz |
 | RST_N | in | VDDL | low: untrimmed operation; rising: starts calibration |
